@@ -1,0 +1,25 @@
+kistack driver bench: stacks, bias and break-before-make into the CMUT model
+vhv vhv 0 {vhv}
+vdd3 vdd3 0 {vdd}
+
+* in3 as the static shifter gives it, 384 ns high, OUT held high long enough for R2
+vin in_src 0 pulse(0 {vdd} 100n 1n 1n 383n 800n)
+xmn_s1 in_b in_src 0 0 sg13_hv_nmos w=1u l=0.6u
+xmp_s1 in_b in_src vdd3 vdd3 sg13_hv_pmos w=2u l=0.5u
+xmn_s2 in3 in_b 0 0 sg13_hv_nmos w=2u l=0.6u
+xmp_s2 in3 in_b vdd3 vdd3 sg13_hv_pmos w=6u l=0.5u
+
+xdrv in3 pcmd ncmd gn gp out vhv vdd3 0 kistack_driver
+xfls pcmd gp vhv vdd3 0 kistack_fls
+xchain ncmd gn vdd3 0 kistack_nchain
+cw_gn gn 0 50f
+cw_gp gp 0 50f
+
+ccmut out 0 15p
+rcmut out 0 80k
+
+.control
+tran 0.1n 1000n
+write driver.raw
+.endc
+.end

@@ -1,0 +1,67 @@
+kistack_nchain bench
+vdd3 vdd3 0 {vdd}
+
+* ncmd from a small hv gate
+vcmd cmd 0 pulse(0 {vdd} 100n 1n 1n 200n 1u)
+xmnc in cmd 0 0 sg13_hv_nmos w=2u l=0.6u ng=1
+xmpc in cmd vdd3 vdd3 sg13_hv_pmos w=4u l=0.5u ng=1
+
+* chain into mn1 and mp4 of the driver
+xdut in gn vdd3 0 kistack_nchain
+vx1 x1 0 {vdd}
+xmn1 x1 gn 0 0 sg13_hv_nmos w=40u l=0.6u ng=4
+xmp4 x1 gn vdd3 vdd3 sg13_hv_pmos w=4u l=0.5u ng=1
+cwire gn 0 50f
+
+.control
+set num_threads=1
+save in gn vdd3 vdd3#branch
+tran 10p 500n
+
+let half = v(vdd3)[0] / 2
+let low = v(vdd3)[0] * 0.1
+let high = v(vdd3)[0] * 0.9
+
+* in 50 % to gn 50 %
+let delay_rise = -1
+let delay_fall = -1
+meas tran delay_rise trig v(in) val=$&half rise=1 targ v(gn) val=$&half rise=1 > meas.log
+meas tran delay_fall trig v(in) val=$&half fall=1 targ v(gn) val=$&half fall=1 >> meas.log
+if delay_rise > 0
+  let delay_rise_ns = delay_rise * 1e9
+  echo "delay_rise_ns = $&delay_rise_ns"
+else
+  echo "error: no rising edge on gn"
+end
+if delay_fall > 0
+  let delay_fall_ns = delay_fall * 1e9
+  echo "delay_fall_ns = $&delay_fall_ns"
+else
+  echo "error: no falling edge on gn"
+end
+
+* gn edges, 10 to 90 %
+let gn_rise = -1
+let gn_fall = -1
+meas tran gn_rise trig v(gn) val=$&low rise=1 targ v(gn) val=$&high rise=1 >> meas.log
+meas tran gn_fall trig v(gn) val=$&high fall=1 targ v(gn) val=$&low fall=1 >> meas.log
+if gn_rise > 0
+  let gn_rise_ns = gn_rise * 1e9
+  echo "gn_rise_ns = $&gn_rise_ns"
+end
+if gn_fall > 0
+  let gn_fall_ns = gn_fall * 1e9
+  echo "gn_fall_ns = $&gn_fall_ns"
+end
+
+* idle supply current, worse of the two states
+let i_low = 1
+let i_high = 1
+meas tran i_low avg vdd3#branch from=20n to=90n >> meas.log
+meas tran i_high avg vdd3#branch from=200n to=290n >> meas.log
+if i_low < 1 and i_high < 1
+  let ivdd3_idle_ua = max(abs(i_low), abs(i_high)) * 1e6
+  echo "ivdd3_idle_ua = $&ivdd3_idle_ua"
+end
+.endc
+.end

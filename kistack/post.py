@@ -1,0 +1,167 @@
+import os
+import sys
+
+import numpy as np
+
+from kistack.edges import (PULSE_FIGURES, crossings, dead_times, good_pulses_pct,
+                           pulse_measurements, worst)
+from kistack.netlist import flatten, read_netlist
+from kistack.raw import read_raw
+from kistack.stress import STRESS_FIGURES, device_stress, stress_figures
+
+RAILS = ("vhv", "vdd3", "vddl")
+
+
+class BenchError(Exception):
+    pass
+
+
+def report(name, value):
+    if not np.isfinite(value):
+        raise BenchError(f"{name} is {value}")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def window_mean(time, values, start, stop):
+    """Mean of the linearly interpolated waveform between start and stop."""
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    samples = np.concatenate([[np.interp(start, time, values)], values[inside],
+                              [np.interp(stop, time, values)]])
+    area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(times))
+    return area / (stop - start)
+
+
+def average_power(raw):
+    """Power delivered by the three rails, averaged over whole trigger periods
+    from the first trigger rise."""
+    time = raw.time
+    times, directions = crossings(time, raw.signal("trig"), 0.5 * raw.signal("vddl"))
+    rises = times[directions > 0]
+    if len(rises) < 2:
+        raise BenchError("power needs at least two trigger rises to find the period")
+
+    spacing = np.diff(rises)
+    period = spacing.mean()
+    if np.any(np.abs(spacing - period) > 0.01 * period):
+        raise BenchError("trigger rises are not evenly spaced, so the period is undefined")
+    stop = rises[0] + len(rises) * period
+    if stop > time[-1] + 1e-6 * period:
+        raise BenchError(
+            f"the run ends at {time[-1] * 1e9:.1f} ns, inside the last trigger period "
+            f"(ends at {stop * 1e9:.1f} ns)")
+
+    power = -sum(raw.signal(rail) * raw.signal(f"i({rail})") for rail in RAILS)
+    return window_mean(time, power, rises[0], min(stop, time[-1]))
+
+
+def report_stress(raw, folder, figures=STRESS_FIGURES):
+    devices = flatten(read_netlist(os.path.join(folder, "run.sp")))
+    for figure, stress in stress_figures(raw, devices, figures).items():
+        report(figure, stress.value)
+        print(f"{figure} worst: {stress.device} {stress.pair} at {stress.time * 1e9:.3f} ns")
+    return devices
+
+
+def report_dead_times(raw, prefix):
+    margins = dead_times(raw.time, raw.signal(prefix + "gn"), raw.signal(prefix + "gp"),
+                         raw.signal("vdd3"), raw.signal("vhv"))
+    for name, values in margins.items():
+        report(name, float(np.min(values)))
+
+
+def pulse(folder):
+    raw = read_raw(os.path.join(folder, "pulse.raw"))
+    pulses = pulse_measurements(raw.time, raw.signal("out"), raw.signal("trig"),
+                                raw.signal("vddl"), raw.signal("vhv"))
+    report("good_pulses_pct", good_pulses_pct(pulses))
+    figures = {name: worst(pulses, name) for name in PULSE_FIGURES}
+    for name, value in figures.items():
+        report(name, value)
+    report("power_mw", average_power(raw) * 1e3)
+    report_dead_times(raw, "xdut.")
+    report_stress(raw, folder)
+
+
+def ramp(folder):
+    raw = read_raw(os.path.join(folder, "ramp.raw"))
+    report_stress(raw, folder)
+
+    time = raw.time
+    start = time[-1] - 100e-9
+    if start < time[0]:
+        raise BenchError("the run is shorter than the 100 ns settling window")
+    out = window_mean(time, np.abs(raw.signal("out")), start, time[-1])
+    rail = window_mean(time, raw.signal("vhv"), start, time[-1])
+    report("out_final_pct", 100 * out / rail)
+
+
+def parked(folder):
+    raw = read_raw(os.path.join(folder, "parked.raw"))
+    time = raw.time
+    if time[-1] <= time[0]:
+        raise BenchError("the run has no length")
+    current = window_mean(time, -raw.signal("i(vhv)"), 0.5 * (time[0] + time[-1]), time[-1])
+    report("hv_current_ua", current * 1e6)
+
+
+def mismatch(folder):
+    raw = read_raw(os.path.join(folder, "mismatch.raw"))
+    pulses = pulse_measurements(raw.time, raw.signal("out"), raw.signal("trig"),
+                                raw.signal("vddl"), raw.signal("vhv"))
+    for name in ("delay_rise_ns", "delay_fall_ns"):
+        report(name, worst(pulses, name))
+
+
+def driver(folder):
+    raw = read_raw(os.path.join(folder, "driver.raw"))
+    vdd3 = raw.signal("vdd3")
+    pulses = pulse_measurements(raw.time, raw.signal("out"), raw.signal("in3"), vdd3,
+                                raw.signal("vhv"))
+    for name in ("rise_ns", "fall_ns", "delay_rise_ns", "delay_fall_ns"):
+        report(name, worst(pulses, name))
+    report_dead_times(raw, "")
+
+    # top-gate bias range
+    for gate in ("g3n", "g3p"):
+        values = np.real(raw.signal("xdrv." + gate))
+        report(f"{gate}_min_v", float(values.min()))
+        report(f"{gate}_max_v", float(values.max()))
+
+    # every stack device, for the edge-start cases
+    devices = report_stress(raw, folder, ("hv_stress_v", "junction_forward_v"))
+    for device in devices:
+        name = device.name.split(".")[-1]
+        if device.name.startswith("xdrv.") and name in STACK:
+            stress = device_stress(raw, device)["hv_stress_v"]
+            report(f"{name[1:]}_peak_v", stress.value)
+            print(f"{name[1:]}_peak_v at: {stress.pair} {stress.time * 1e9:.3f} ns")
+
+
+STACK = ("xmn1", "xmn2", "xmn3", "xmp1", "xmp2", "xmp3")
+
+BENCHES = {"pulse": pulse, "driver": driver, "ramp": ramp, "parked": parked, "mismatch": mismatch}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m kistack.post {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    bench = arguments[0]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"kistack.post {bench}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+
+    # any failure ends the run with one line and no further figures
+    try:
+        BENCHES[bench](folder)
+    except Exception as error:
+        message = " ".join(str(error).split())
+        print(f"kistack.post {bench}: {message}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,3 @@
+* include that does not exist
+.include kistack_absent.spice
+.end

@@ -1,0 +1,165 @@
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from kistack.post import main, window_mean
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RISES = (100, 900, 1700)
+
+
+def pulse_signals(trapezoid, stop_ns=2600, out_high=6.6):
+    time = np.arange(0, stop_ns + 0.05, 0.1)
+    trig = trapezoid(time, [(rise, 384, 1, 1, 1.2) for rise in RISES], 1.2)
+    out = trapezoid(time, [(rise + 10, 376.5, 10, 20, out_high) for rise in RISES], 6.6)
+    # heavy current outside the three whole periods, which the power window must leave out
+    outside = (time < 90) | (time > 2510)
+    flat = np.ones(len(time))
+    # MN1 off at +2.8 ns and on at +392.2; MP1 on at +5.2 and off at +388.8
+    gn = 3.3 - trapezoid(time, [(rise + 2, 390, 1, 1, 3.3) for rise in RISES], 3.3)
+    gp = 6.6 - trapezoid(time, [(rise + 5, 383, 1, 1, 3.3) for rise in RISES], 3.3)
+    return {
+        "time": time * 1e-9, "v(trig)": trig, "v(out)": out, "v(xdut.trigb)": 1.2 - trig,
+        "v(xdut.gn)": gn, "v(xdut.gp)": gp,
+        "v(vhv)": 6.6 * flat, "v(vdd3)": 3.3 * flat, "v(vddl)": 1.2 * flat,
+        "i(vhv)": -2e-3 * trig / 1.2 - 50e-3 * outside,
+        "i(vdd3)": 0.2e-3 * flat, "i(vddl)": -0.1e-3 * flat,
+    }
+
+
+@pytest.fixture
+def run_folder(tmp_path, cases, monkeypatch):
+    shutil.copy(os.path.join(cases, "post_run.sp"), tmp_path / "run.sp")
+    shutil.copy(os.path.join(cases, "post_cells.spice"), tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return str(tmp_path)
+
+
+def figures(text):
+    pairs = [line.split(" = ") for line in text.splitlines() if " = " in line]
+    return {name: float(value) for name, value in pairs}
+
+
+def run(bench, capsys):
+    code = main([bench])
+    output = capsys.readouterr()
+    return code, output.out, output.err
+
+
+def test_pulse_from_the_command_line(trapezoid, write_raw, run_folder):
+    write_raw(pulse_signals(trapezoid), "pulse.raw", folder=run_folder)
+    result = subprocess.run([sys.executable, "-m", "kistack.post", "pulse"], cwd=ROOT,
+                            capture_output=True, text=True, env=os.environ, timeout=60)
+
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "good_pulses_pct = 100"
+    expected = {"swing_pct": 100, "rise_ns": 8, "fall_ns": 16, "delay_rise_ns": 14.5,
+                "delay_fall_ns": 12, "width_error_ns": -2.5,
+                "power_mw": 6.6 * 2 * 0.48 - 3.3 * 0.2 + 1.2 * 0.1,
+                "dead_rise_ns": 2.4, "dead_fall_ns": 3.4,
+                "hv_stress_v": 6.6, "junction_forward_v": 0, "lv_stress_v": 1.2}
+    measured = figures(result.stdout)
+    assert set(measured) == set(expected) | {"good_pulses_pct"}
+    for name, value in expected.items():
+        assert measured[name] == pytest.approx(value, abs=1e-3), name
+    worst_lines = [line for line in lines if "worst" in line]
+    assert len(worst_lines) == 3 and not any("=" in line for line in worst_lines)
+    assert "xdut.xmn g-d at 120.000 ns" in worst_lines[0]
+
+
+def test_pulse_run_short_of_the_last_period(trapezoid, write_raw, run_folder, capsys):
+    write_raw(pulse_signals(trapezoid, stop_ns=2450), "pulse.raw", folder=run_folder)
+    code, out, err = run("pulse", capsys)
+
+    assert code == 1
+    assert "width_error_ns = -2.5" in out and "power_mw" not in out
+    assert "inside the last trigger period" in err and err.count("\n") == 1
+
+
+def test_pulse_without_output_edges(trapezoid, write_raw, run_folder, capsys):
+    write_raw(pulse_signals(trapezoid, out_high=0), "pulse.raw", folder=run_folder)
+    code, out, err = run("pulse", capsys)
+
+    assert code == 1
+    assert out == "good_pulses_pct = 0\n"
+    assert "no complete edge" in err
+
+
+def test_pulse_with_a_device_node_missing(trapezoid, write_raw, run_folder, capsys):
+    signals = pulse_signals(trapezoid)
+    del signals["v(xdut.trigb)"]
+    write_raw(signals, "pulse.raw", folder=run_folder)
+    code, out, err = run("pulse", capsys)
+
+    assert code == 1
+    assert "power_mw" in out and "hv_stress_v" not in out
+    assert "xdut.trigb" in err
+
+
+def test_ramp(write_raw, run_folder, capsys):
+    time = np.arange(0, 3000.05, 0.5)
+    ramp = np.clip(time / 1000, 0, 1)
+    settled = np.where(time > 2800, -0.066, 0.5)
+    flat = np.ones(len(time))
+    write_raw({"time": time * 1e-9, "v(trig)": 0 * flat, "v(out)": settled,
+               "v(xdut.trigb)": 1.2 * ramp, "v(vhv)": 6.6 * ramp, "v(vdd3)": 3.3 * ramp,
+               "v(vddl)": 1.2 * ramp}, "ramp.raw", folder=run_folder)
+    code, out, err = run("ramp", capsys)
+
+    assert code == 0, err
+    measured = figures(out)
+    assert measured["out_final_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert measured["hv_stress_v"] == pytest.approx(6.666)
+    assert measured["lv_stress_v"] == pytest.approx(1.2)
+
+
+def test_parked(write_raw, run_folder, capsys):
+    time = np.arange(0, 2000.05, 1.0)
+    current = np.where(time < 1000, -100e-6, -3e-6)
+    write_raw({"time": time * 1e-9, "i(vhv)": current}, "parked.raw", folder=run_folder)
+    code, out, err = run("parked", capsys)
+
+    assert code == 0, err
+    assert figures(out) == {"hv_current_ua": pytest.approx(3.0, abs=1e-9)}
+
+
+def test_mismatch(trapezoid, write_raw, run_folder, capsys):
+    signals = pulse_signals(trapezoid, stop_ns=800)
+    write_raw({name: signals[name] for name in ("time", "v(trig)", "v(out)", "v(vhv)", "v(vddl)")},
+              "mismatch.raw", folder=run_folder)
+    code, out, err = run("mismatch", capsys)
+
+    assert code == 0, err
+    assert figures(out) == {"delay_rise_ns": pytest.approx(14.5, abs=1e-3),
+                            "delay_fall_ns": pytest.approx(12.0, abs=1e-3)}
+
+
+def test_missing_raw_file(run_folder, capsys):
+    code, out, err = run("parked", capsys)
+    assert (code, out) == (1, "")
+    assert "parked.raw" in err and err.count("\n") == 1
+
+
+def test_garbled_raw_file(run_folder, capsys):
+    with open(os.path.join(run_folder, "pulse.raw"), "w") as file:
+        file.write("Title: x\nNo. Variables: 2\nNo. Points: 5\nVariables:\n\t0\ttime\ttime\nBinary:\n")
+    code, out, err = run("pulse", capsys)
+    assert (code, out) == (1, "")
+    assert "pulse.raw" in err
+
+
+def test_run_folder_and_bench_are_required(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert run("parked", capsys)[0] == 1
+    assert run("nokit", capsys)[0] == 2
+
+
+def test_window_mean_interpolates_its_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 2.0, 2.0, 0.0])
+    assert window_mean(time, values, 0.5, 2.5) == pytest.approx((0.75 + 1 + 1.75) / 2)
