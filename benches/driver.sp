@@ -1,9 +1,10 @@
 kistack driver bench: stacks, bias and break-before-make into the CMUT model
-vhv vhv 0 {vhv}
-vdd3 vdd3 0 {vdd}
+* rails rise over 100 ns, so the operating point is the unpowered one
+vhv vhv 0 pwl(0 0 100n {vhv})
+vdd3 vdd3 0 pwl(0 0 100n {vdd})
 
 * in3 as the static shifter gives it, 384 ns high, OUT held high long enough for R2
-vin in_src 0 pulse(0 {vdd} 100n 1n 1n 383n 800n)
+vin in_src 0 pulse(0 {vdd} 300n 1n 1n 383n 800n)
 xmn_s1 in_b in_src 0 0 sg13_hv_nmos w=1u l=0.6u
 xmp_s1 in_b in_src vdd3 vdd3 sg13_hv_pmos w=2u l=0.5u
 xmn_s2 in3 in_b 0 0 sg13_hv_nmos w=2u l=0.6u
@@ -19,7 +20,7 @@ ccmut out 0 15p
 rcmut out 0 80k
 
 .control
-tran 0.1n 1000n
+tran 0.1n 1200n 200n
 write driver.raw
 .endc
 .end

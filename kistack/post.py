@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from kistack.edges import (PULSE_FIGURES, crossings, dead_times, good_pulses_pct,
-                           pulse_measurements, worst)
+                           pulse_measurements, value_at, worst)
 from kistack.netlist import flatten, read_netlist
 from kistack.raw import read_raw
 from kistack.stress import STRESS_FIGURES, device_stress, stress_figures
@@ -121,6 +121,12 @@ def driver(folder):
     for name in ("rise_ns", "fall_ns", "delay_rise_ns", "delay_fall_ns"):
         report(name, worst(pulses, name))
     report_dead_times(raw, "")
+
+    # top of the nmos stack at the end of each high phase
+    for node in ("g3n", "x2"):
+        values = np.real(raw.signal("xdrv." + node))
+        ends = [value_at(raw.time, values, pulse["trigger_fall_ns"] * 1e-9) for pulse in pulses]
+        report(f"{node}_high_v", min(ends))
 
     # top-gate bias range
     for gate in ("g3n", "g3p"):
