@@ -31,7 +31,7 @@ The plan of the pulser was reviewed against the specification before any circuit
      - A strong MN4 pulls current backwards from OUT through MP3 in the dead time and forward-biases MP3's well.
      - minor
      - MN4 is 2 um, enough to hold Y1 against leakage and the coupling of the Y1-Y2 capacitor.
-     - Driver bench ``junction_forward_v``, 0.25 V at ff_cold, set by a NOR gate and not by MP3's well, which stays under 0.1 V. Row junction_pulsing.
+     - Driver bench ``junction_forward_v``, 0.25 V at ff_cold, set by a NOR gate and not by MP3's well, which stays under 0.1 V. Row junction_pulsing. MN4's current is not printed, for the same reason as the clamp currents under R2.
    * - R5
      - A 100 kOhm divider from an FLS latch node sags the high node by about 1 V and draws 35 to 51 uA from VHV when parked.
      - serious
