@@ -163,3 +163,55 @@ def test_window_mean_interpolates_its_ends():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     values = np.array([0.0, 2.0, 2.0, 0.0])
     assert window_mean(time, values, 0.5, 2.5) == pytest.approx((0.75 + 1 + 1.75) / 2)
+
+
+def driver_signals(trapezoid):
+    time = np.arange(0, 900.05, 0.1)
+    flat = np.ones(len(time))
+    in3 = trapezoid(time, [(100, 384, 1, 1, 3.3)], 3.3)
+    out = trapezoid(time, [(110, 376.5, 10, 20, 6.6)], 6.6)
+    # x2 sits 1.0 V above x1, and 1.5 V for 1 ns at 300 ns
+    x2 = 4.0 + trapezoid(time, [(300, 1, 0.1, 0.1, 0.5)], 0.5)
+    return {
+        "time": time * 1e-9, "v(in3)": in3, "v(out)": out,
+        "v(gn)": 3.3 - trapezoid(time, [(102, 390, 1, 1, 3.3)], 3.3),
+        "v(gp)": 6.6 - trapezoid(time, [(105, 383, 1, 1, 3.3)], 3.3),
+        "v(vhv)": 6.6 * flat, "v(vdd3)": 3.3 * flat,
+        "v(xdrv.x1)": 3.0 * flat, "v(xdrv.x2)": x2, "v(xdrv.g3n)": 5.5 * flat,
+        "v(xdrv.g3p)": 2.0 * flat, "v(xdrv.y1)": 5.0 * flat, "v(xdrv.y2)": 5.5 * flat,
+    }
+
+
+@pytest.fixture
+def driver_folder(tmp_path, cases, monkeypatch):
+    shutil.copy(os.path.join(cases, "post_driver_run.sp"), tmp_path / "run.sp")
+    shutil.copy(os.path.join(cases, "post_driver_cells.spice"), tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return str(tmp_path)
+
+
+def test_driver(trapezoid, write_raw, driver_folder, capsys):
+    write_raw(driver_signals(trapezoid), "driver.raw", folder=driver_folder)
+    code, out, err = run("driver", capsys)
+
+    assert code == 0, err
+    measured = figures(out)
+    expected = {"delay_rise_ns": 14.5, "delay_fall_ns": 12, "rise_ns": 8, "fall_ns": 16,
+                "dead_rise_ns": 2.4, "dead_fall_ns": 3.4,
+                "g3n_high_v": 5.5, "x2_high_v": 4.0, "g3n_min_v": 5.5, "g3p_max_v": 2.0,
+                "mn1_peak_v": 3.3, "mn2_peak_v": 1.5, "mn3_peak_v": 5.5, "mp1_peak_v": 3.3,
+                "mp3_peak_v": 5.5}
+    for name, value in expected.items():
+        assert measured[name] == pytest.approx(value, abs=1e-3), name
+    assert "mn2_peak_v at: d-s 300." in out
+    assert "lv_stress_v" not in measured
+
+
+def test_driver_with_an_inner_node_missing(trapezoid, write_raw, driver_folder, capsys):
+    signals = driver_signals(trapezoid)
+    del signals["v(xdrv.x2)"]
+    write_raw(signals, "driver.raw", folder=driver_folder)
+    code, out, err = run("driver", capsys)
+
+    assert code == 1
+    assert "xdrv.x2" in err
