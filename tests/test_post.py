@@ -31,12 +31,17 @@ def pulse_signals(trapezoid, stop_ns=2600, out_high=6.6):
     }
 
 
+def case_folder(folder, cases, monkeypatch, deck, cells):
+    """A run folder holding a case's deck as run.sp and the cells it includes."""
+    shutil.copy(os.path.join(cases, deck), folder / "run.sp")
+    shutil.copy(os.path.join(cases, cells), folder)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return str(folder)
+
+
 @pytest.fixture
 def run_folder(tmp_path, cases, monkeypatch):
-    shutil.copy(os.path.join(cases, "post_run.sp"), tmp_path / "run.sp")
-    shutil.copy(os.path.join(cases, "post_cells.spice"), tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return str(tmp_path)
+    return case_folder(tmp_path, cases, monkeypatch, "post_run.sp", "post_cells.spice")
 
 
 def figures(text):
@@ -184,10 +189,7 @@ def driver_signals(trapezoid):
 
 @pytest.fixture
 def driver_folder(tmp_path, cases, monkeypatch):
-    shutil.copy(os.path.join(cases, "post_driver_run.sp"), tmp_path / "run.sp")
-    shutil.copy(os.path.join(cases, "post_driver_cells.spice"), tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return str(tmp_path)
+    return case_folder(tmp_path, cases, monkeypatch, "post_driver_run.sp", "post_driver_cells.spice")
 
 
 def test_driver(trapezoid, write_raw, driver_folder, capsys):
