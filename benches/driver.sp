@@ -10,7 +10,7 @@ xmp_s1 in_b in_src vdd3 vdd3 sg13_hv_pmos w=2u l=0.5u
 xmn_s2 in3 in_b 0 0 sg13_hv_nmos w=2u l=0.6u
 xmp_s2 in3 in_b vdd3 vdd3 sg13_hv_pmos w=6u l=0.5u
 
-xdrv in3 pcmd ncmd gn gp out vhv vdd3 0 kistack_driver
+xdut in3 pcmd ncmd gn gp out vhv vdd3 0 kistack_driver
 xfls pcmd gp vhv vdd3 0 kistack_fls
 xchain ncmd gn vdd3 0 kistack_nchain
 cw_gn gn 0 50f

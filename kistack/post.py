@@ -55,12 +55,17 @@ def average_power(raw):
     return window_mean(time, power, rises[0], min(stop, time[-1]))
 
 
-def report_stress(raw, folder, figures=STRESS_FIGURES):
+def report_stress(raw, folder, figures=STRESS_FIGURES, under="", label=""):
+    """Print the worst of each figure over the devices whose names start with
+    under, each figure's name led by label."""
     devices = flatten(read_netlist(os.path.join(folder, "run.sp")))
-    for figure, stress in stress_figures(raw, devices, figures).items():
-        report(figure, stress.value)
-        print(f"{figure} worst: {stress.device} {stress.pair} at {stress.time * 1e9:.3f} ns")
-    return devices
+    chosen = [device for device in devices if device.name.startswith(under)]
+    if not chosen:
+        raise BenchError(f"no device under {under} in the netlist")
+    for figure, stress in stress_figures(raw, chosen, figures).items():
+        report(label + figure, stress.value)
+        print(f"{label}{figure} worst: {stress.device} {stress.pair} at {stress.time * 1e9:.3f} ns")
+    return chosen
 
 
 def report_dead_times(raw, prefix):
@@ -113,6 +118,14 @@ def mismatch(folder):
         report(name, worst(pulses, name))
 
 
+def block(bench, figures):
+    """A block bench: the stress of the block under test, instance xdut, alone."""
+    def post(folder):
+        raw = read_raw(os.path.join(folder, f"{bench}.raw"))
+        report_stress(raw, folder, figures, under=DUT)
+    return post
+
+
 def driver(folder):
     raw = read_raw(os.path.join(folder, "driver.raw"))
     vdd3 = raw.signal("vdd3")
@@ -124,29 +137,36 @@ def driver(folder):
 
     # top of the nmos stack at the end of each high phase
     for node in ("g3n", "x2"):
-        values = np.real(raw.signal("xdrv." + node))
+        values = np.real(raw.signal(DUT + node))
         ends = [value_at(raw.time, values, pulse["trigger_fall_ns"] * 1e-9) for pulse in pulses]
         report(f"{node}_high_v", min(ends))
 
     # top-gate bias range
     for gate in ("g3n", "g3p"):
-        values = np.real(raw.signal("xdrv." + gate))
+        values = np.real(raw.signal(DUT + gate))
         report(f"{gate}_min_v", float(values.min()))
         report(f"{gate}_max_v", float(values.max()))
 
+    # the driver alone, then every device of the bench with the fls and chain
+    devices = report_stress(raw, folder, HV_FIGURES, under=DUT)
+    report_stress(raw, folder, HV_FIGURES, label="all_")
+
     # every stack device, for the edge-start cases
-    devices = report_stress(raw, folder, ("hv_stress_v", "junction_forward_v"))
     for device in devices:
-        name = device.name.split(".")[-1]
-        if device.name.startswith("xdrv.") and name in STACK:
+        name = device.name[len(DUT):]
+        if name in STACK:
             stress = device_stress(raw, device)["hv_stress_v"]
             report(f"{name[1:]}_peak_v", stress.value)
             print(f"{name[1:]}_peak_v at: {stress.pair} {stress.time * 1e9:.3f} ns")
 
 
+DUT = "xdut."
 STACK = ("xmn1", "xmn2", "xmn3", "xmp1", "xmp2", "xmp3")
+HV_FIGURES = ("hv_stress_v", "junction_forward_v")
 
-BENCHES = {"pulse": pulse, "driver": driver, "ramp": ramp, "parked": parked, "mismatch": mismatch}
+BENCHES = {"pulse": pulse, "driver": driver, "ramp": ramp, "parked": parked, "mismatch": mismatch,
+           "fls": block("fls", HV_FIGURES), "nchain": block("nchain", HV_FIGURES),
+           "sls": block("sls", HV_FIGURES)}
 
 
 def main(arguments):

@@ -182,8 +182,8 @@ def driver_signals(trapezoid):
         "v(gn)": 3.3 - trapezoid(time, [(102, 390, 1, 1, 3.3)], 3.3),
         "v(gp)": 6.6 - trapezoid(time, [(105, 383, 1, 1, 3.3)], 3.3),
         "v(vhv)": 6.6 * flat, "v(vdd3)": 3.3 * flat,
-        "v(xdrv.x1)": 3.0 * flat, "v(xdrv.x2)": x2, "v(xdrv.g3n)": 5.5 * flat,
-        "v(xdrv.g3p)": 2.0 * flat, "v(xdrv.y1)": 5.0 * flat, "v(xdrv.y2)": 5.5 * flat,
+        "v(xdut.x1)": 3.0 * flat, "v(xdut.x2)": x2, "v(xdut.g3n)": 5.5 * flat,
+        "v(xdut.g3p)": 2.0 * flat, "v(xdut.y1)": 5.0 * flat, "v(xdut.y2)": 5.5 * flat,
     }
 
 
@@ -207,13 +207,41 @@ def test_driver(trapezoid, write_raw, driver_folder, capsys):
         assert measured[name] == pytest.approx(value, abs=1e-3), name
     assert "mn2_peak_v at: d-s 300." in out
     assert "lv_stress_v" not in measured
+    # the load device outside the driver counts only in the bench-wide figure
+    assert measured["hv_stress_v"] == pytest.approx(5.5, abs=1e-3)
+    assert measured["all_hv_stress_v"] == pytest.approx(6.6, abs=1e-3)
+    assert "all_hv_stress_v worst: xload" in out
 
 
 def test_driver_with_an_inner_node_missing(trapezoid, write_raw, driver_folder, capsys):
     signals = driver_signals(trapezoid)
-    del signals["v(xdrv.x2)"]
+    del signals["v(xdut.x2)"]
     write_raw(signals, "driver.raw", folder=driver_folder)
     code, out, err = run("driver", capsys)
 
     assert code == 1
-    assert "xdrv.x2" in err
+    assert "xdut.x2" in err
+
+
+@pytest.mark.parametrize("bench", ["fls", "sls", "nchain"])
+def test_block_stress_counts_the_block_alone(bench, trapezoid, write_raw, driver_folder, capsys):
+    write_raw(driver_signals(trapezoid), f"{bench}.raw", folder=driver_folder)
+    code, out, err = run(bench, capsys)
+
+    assert code == 0, err
+    assert figures(out) == {"hv_stress_v": pytest.approx(5.5, abs=1e-3),
+                            "junction_forward_v": pytest.approx(1.1, abs=1e-3)}
+    assert "hv_stress_v worst: xdut." in out
+
+
+def test_block_bench_without_its_block(trapezoid, write_raw, driver_folder, capsys):
+    deck = os.path.join(driver_folder, "run.sp")
+    with open(deck) as file:
+        text = file.read()
+    with open(deck, "w") as file:
+        file.write(text.replace("xdut out", "xother out"))
+    write_raw(driver_signals(trapezoid), "fls.raw", folder=driver_folder)
+    code, out, err = run("fls", capsys)
+
+    assert (code, out) == (1, "")
+    assert "no device under xdut." in err

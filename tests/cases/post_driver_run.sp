@@ -2,5 +2,6 @@
 .include post_driver_cells.spice
 vhv vhv 0 6.6
 vdd3 vdd3 0 3.3
-xdrv out gn gp vhv vdd3 0 toy_driver
+xdut out gn gp vhv vdd3 0 toy_driver
+xload gp gn 0 0 sg13_hv_nmos w=1u l=0.6u
 .end
