@@ -6,7 +6,11 @@ PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS = $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/kistack_*.tcl))
 
-.PHONY: setup test sim pulse signoff corners lock layout clean
+CROSSED = signoff/crossed/kistack_crossed.toml
+CROSSED_CORNERS = ss_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
+BLOCK_BENCHES = sls nchain driver fls
+
+.PHONY: setup test sim pulse signoff lock layout crossed clean
 
 setup:
 	python3 -m pip install -r requirements.txt
@@ -34,6 +38,17 @@ build/gds/%.gds: layout/%.tcl layout/gds_fixup.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
 	@test -s $@ || { echo "$<: no $@ written, see build/gds/$*.log" >&2; exit 1; }
 	$(PYTHON_EXE) layout/gds_fixup.py $@
+
+# each block's bench at each crossed corner, outside the sign-off
+crossed: $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench).$(corner).txt))
+
+build/crossed/%.txt: FORCE
+	@mkdir -p build/crossed
+	signoff sim $(CROSSED) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	    --out build/crossed/$* > $@.part 2>&1
+	mv $@.part $@
+
+FORCE:
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
