@@ -10,7 +10,10 @@ CROSSED = signoff/crossed/kistack_crossed.toml
 CROSSED_CORNERS = ss_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
 BLOCK_BENCHES = sls nchain driver fls
 
-.PHONY: setup test sim pulse signoff lock layout crossed clean
+DRAWN = kistack_driver kistack_fls
+RESULTS = README.md doc/datasheet.rst
+
+.PHONY: setup test sim pulse signoff schematic results lock layout crossed clean
 
 setup:
 	python3 -m pip install -r requirements.txt
@@ -49,6 +52,16 @@ build/crossed/%.txt: FORCE
 	mv $@.part $@
 
 FORCE:
+
+# every bench on the schematics, for the side-by-side tables
+schematic:
+	signoff sim $(CONFIG) pulse ramp parked mismatch driver fls --schematic --out build/signoff/kistack.schematic
+
+# results tables of README.md and the datasheet, from the last runs of
+# make signoff, make schematic and signoff run on each drawn block
+results:
+	python3 -m kistack.results --schematic build/signoff/kistack.schematic build/signoff/kistack $(CONFIG) $(RESULTS)
+	for cell in $(DRAWN); do python3 -m kistack.results build/signoff/$$cell signoff/$$cell.toml $(RESULTS) || exit 1; done
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,0 +1,288 @@
+"""Results tables of README.md and doc/datasheet.rst, written from the
+spec/values.csv that signoff leaves after a run.
+
+usage: python3 -m kistack.results [--schematic FOLDER] FOLDER CONFIG FILE...
+
+FOLDER is a signoff output folder (build/signoff/NAME) of `signoff run
+CONFIG`, and the optional schematic folder one of `signoff sim CONFIG
+BENCH... --schematic`. Each FILE holds a block between the lines
+"results: begin NAME" and "results: end NAME", NAME being the
+configuration's, which is replaced.
+"""
+import csv
+import hashlib
+import json
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from typing import NamedTuple
+
+import numpy as np
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+
+
+class ResultsError(Exception):
+    pass
+
+
+class Row(NamedTuple):
+    name: str
+    minimum: float
+    maximum: float
+    unit: str
+    about: str
+    stretch: bool
+
+
+class Run(NamedTuple):
+    title: str
+    values: dict
+    netlists: dict
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as file:
+            return tomllib.load(file)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ResultsError(f"{path}: {error}") from None
+
+
+def read_rows(config):
+    """Every [[spec]] row of a configuration and what it includes, in order."""
+    settings = read_toml(config)
+    rows = []
+    if "include" in settings:
+        rows += read_rows(settings["include"])
+    for spec in settings.get("spec", []):
+        rows.append(Row(spec["name"], spec.get("min", -np.inf), spec.get("max", np.inf),
+                        spec.get("unit", ""), spec.get("about", spec["name"]),
+                        bool(spec.get("stretch", False))))
+    return rows
+
+
+def read_values(folder):
+    """{row: {where: [values]}} and {row: netlist} from a run's values.csv."""
+    path = os.path.join(folder, "spec", "values.csv")
+    try:
+        with open(path, newline="") as file:
+            lines = list(csv.DictReader(file))
+    except OSError as error:
+        raise ResultsError(f"{path}: cannot read ({error.strerror})") from None
+
+    values, netlists = {}, {}
+    for number, line in enumerate(lines, 2):
+        try:
+            row, where, value = line["row"], line["where"], float(line["value"])
+        except (KeyError, TypeError, ValueError):
+            raise ResultsError(f"{path}:{number}: not a row, place and number") from None
+        if not np.isfinite(value):
+            raise ResultsError(f"{path}:{number}: {row} is {value}")
+        values.setdefault(row, {}).setdefault(where, []).append(value)
+        netlists[row] = line.get("netlist") or "unstated"
+    if not values:
+        raise ResultsError(f"{path}: no figures")
+    return values, netlists
+
+
+def check_inputs(folder):
+    """The run's report lists the hash of every input; each must equal the
+    file as it is now, so the tables never describe other sources."""
+    path = os.path.join(folder, "report.json")
+    try:
+        with open(path) as file:
+            report = json.load(file)
+    except (OSError, ValueError) as error:
+        raise ResultsError(f"{path}: cannot read the run's report ({error})") from None
+    for name, digest in report.get("inputs", {}).items():
+        try:
+            with open(name, "rb") as file:
+                now = hashlib.sha256(file.read()).hexdigest()
+        except OSError:
+            now = None
+        if now != digest:
+            raise ResultsError(f"{name} has changed since the run in {folder}; run it again")
+    return report
+
+
+def margin(value, row):
+    """Distance inside the nearer bound, negative outside."""
+    return min(value - row.minimum, row.maximum - value)
+
+
+def worst(by_where, row):
+    """(where, value) of the smallest margin over every place and value."""
+    pairs = [(where, value) for where, values in by_where.items() for value in values]
+    return min(pairs, key=lambda pair: margin(pair[1], row))
+
+
+def number(value, row):
+    """Three significant digits, or as many more as keep a value on its own
+    side of each bound, so a miss never prints as a pass."""
+    for digits in range(3, 10):
+        text = f"{value:.{digits}g}"
+        shown = float(text)
+        if all((shown > bound) == (value > bound) and (shown < bound) == (value < bound)
+               for bound in (row.minimum, row.maximum) if np.isfinite(bound)):
+            return text
+    return repr(value)
+
+
+def limit(row):
+    low, high = np.isfinite(row.minimum), np.isfinite(row.maximum)
+    if low and high:
+        return f"{row.minimum:g} to {row.maximum:g} {row.unit}".strip()
+    if high:
+        return f"<= {row.maximum:g} {row.unit}".strip()
+    return f">= {row.minimum:g} {row.unit}".strip()
+
+
+def status(by_where, row, pending):
+    met = all(margin(value, row) >= 0 for values in by_where.values() for value in values)
+    word = "met" if met else "missed"
+    if row.stretch:
+        return word + " (stretch)"
+    if not met and row.name in pending:
+        return "missed, pending"
+    return word
+
+
+def read_pending(path, name):
+    rows = set()
+    with open(path) as file:
+        for line in file:
+            key = line.split()[0] if line.strip() else ""
+            parts = key.split(":")
+            if len(parts) == 3 and parts[0] == name and parts[1] == "spec":
+                rows.add(parts[2].split("/")[0])
+    return rows
+
+
+def summary_table(rows, runs, pending):
+    """Markdown: each row's limit, and the worst of each run with its place."""
+    head = ["Row", "Limit"]
+    for run in runs:
+        head += [f"{run.title}, worst", "Where"]
+    head.append("Status")
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for row in rows:
+        cells = [row.name, limit(row)]
+        for run in runs:
+            by_where = run.values.get(row.name)
+            if by_where:
+                where, value = worst(by_where, row)
+                cells += [f"{number(value, row)} ({run.netlists[row.name]})", where]
+            else:
+                cells += ["not run", ""]
+        main = runs[0].values.get(row.name)
+        cells.append(status(main, row, pending) if main else "not run, pending"
+                     if row.name in pending else "not run")
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def corner_table(rows, run, pending):
+    """reStructuredText: each row at each corner, for one run."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    head = ["Row", *CORNERS, "Limit", "Status"]
+    body = [head]
+    for row in rows:
+        by_where = run.values.get(row.name)
+        if not by_where:
+            continue
+        cells = [f"{row.about} ({row.name})"]
+        for corner in CORNERS:
+            values = by_where.get(corner)
+            cells.append(number(worst({corner: values}, row)[1], row) if values else "")
+        extra = sorted(set(by_where) - set(CORNERS))
+        for where in extra:
+            cells[0] += f", {where}: {number(worst({where: by_where[where]}, row)[1], row)}"
+        body.append(cells + [limit(row), status(by_where, row, pending)])
+    for cells in body:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return lines
+
+
+def replace_block(path, name, text, comment):
+    begin, end = f"results: begin {name}", f"results: end {name}"
+    try:
+        with open(path) as file:
+            lines = file.read().split("\n")
+    except OSError as error:
+        raise ResultsError(f"{path}: cannot read ({error.strerror})") from None
+    starts = [number for number, line in enumerate(lines) if re.search(rf"{begin}(?!\w)", line)]
+    ends = [number for number, line in enumerate(lines) if re.search(rf"{end}(?!\w)", line)]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise ResultsError(f"{path}: needs exactly one '{begin}' line and one '{end}' line after it")
+    block = [comment(f"{begin} (generated by kistack/results.py, make results; do not edit)")]
+    block += text + [comment(end)]
+    lines[starts[0]:ends[0] + 1] = block
+    with open(path, "w") as file:
+        file.write("\n".join(lines))
+
+
+def revision():
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise ResultsError("the revision cannot be named: git rev-parse failed") from None
+
+
+def main(arguments):
+    schematic = None
+    if arguments[:1] == ["--schematic"]:
+        if len(arguments) < 2:
+            raise ResultsError("--schematic needs a folder")
+        schematic, arguments = arguments[1], arguments[2:]
+    if len(arguments) < 3:
+        raise ResultsError("usage: python3 -m kistack.results [--schematic FOLDER] FOLDER CONFIG FILE...")
+    folder, config, files = arguments[0], arguments[1], arguments[2:]
+
+    name = read_toml(config).get("name", os.path.splitext(os.path.basename(config))[0])
+    report = check_inputs(folder)
+    rows = read_rows(config)
+    pending = read_pending("signoff/pending", name)
+    commit = revision()
+    runs = [Run("Sign-off", *read_values(folder))]
+    if schematic:
+        runs.append(Run("Schematic", *read_values(schematic)))
+
+    source = (f"From `signoff run {config}` on the sources of revision {commit} "
+              f"(verdict {report['verdict']})")
+    if schematic:
+        source += (f", and the schematic column from `signoff sim {config} ... --schematic` "
+                   "on the same sources")
+    readme = [source + ". Worst is over every corner and sample at which the row is run.",
+              "", *summary_table(rows, runs, pending), ""]
+    drawn = [f"{figure.split('.')[0]} {value:.1f} um2"
+             for figure, value in sorted(report.get("figures", {}).items())
+             if figure.endswith(".area_um2")]
+    if drawn:
+        readme += [f"Drawn area: {', '.join(drawn)}.", ""]
+    sheet = []
+    for run in runs:
+        title = "sign-off run" if run is runs[0] else "schematic run"
+        sheet += ["", f"{source}: the {title}.", "", *corner_table(rows, run, pending), ""]
+
+    if drawn:
+        sheet += [f"Drawn area: {', '.join(drawn)}.", ""]
+    for path in files:
+        if path.endswith(".md"):
+            replace_block(path, name, ["", *readme], lambda text: f"<!-- {text} -->")
+        else:
+            replace_block(path, name, sheet, lambda text: f".. {text}")
+        print(f"kistack.results: {path} written")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except ResultsError as error:
+        print(f"kistack.results: {error}", file=sys.stderr)
+        sys.exit(1)
