@@ -13,7 +13,7 @@ BLOCK_BENCHES = sls nchain driver fls
 DRAWN = kistack_driver kistack_fls
 RESULTS = README.md doc/datasheet.rst
 
-.PHONY: setup test sim pulse signoff schematic results lock layout crossed clean
+.PHONY: setup test sim pulse signoff schematic results kicks lock layout crossed clean
 
 setup:
 	python3 -m pip install -r requirements.txt
@@ -62,6 +62,13 @@ schematic:
 results:
 	python3 -m kistack.results --schematic build/signoff/kistack.schematic build/signoff/kistack $(CONFIG) $(RESULTS)
 	for cell in $(DRAWN); do python3 -m kistack.results build/signoff/$$cell signoff/$$cell.toml $(RESULTS) || exit 1; done
+
+# worst kick of every low and floating node at the fast corners
+kicks:
+	for corner in ff_cold ff_hot; do \
+	    signoff sim $(CONFIG) pulse --corner $$corner --out build/kicks/$$corner || exit 1; \
+	done
+	python3 doc/plots/plot_kicks.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
