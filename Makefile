@@ -42,14 +42,14 @@ build/gds/%.gds: layout/%.tcl layout/gds_fixup.py
 	@test -s $@ || { echo "$<: no $@ written, see build/gds/$*.log" >&2; exit 1; }
 	$(PYTHON_EXE) layout/gds_fixup.py $@
 
-# each block's bench at each crossed corner, outside the sign-off
+# each block's bench at each crossed corner, outside the sign-off; a run
+# whose rows miss keeps its output and fails (make -k crossed runs them all)
 crossed: $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench).$(corner).txt))
 
 build/crossed/%.txt: FORCE
 	@mkdir -p build/crossed
 	signoff sim $(CROSSED) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
-	    --out build/crossed/$* > $@.part 2>&1
-	mv $@.part $@
+	    --out build/crossed/$* > $@ 2>&1 || { echo "$*: missed or failed, see $@" >&2; exit 1; }
 
 FORCE:
 
