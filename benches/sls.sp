@@ -1,48 +1,64 @@
-kistack_sls bench
+kistack_sls bench: static shifter from the trigger inverters into the driver's input
 vdd3 vdd3 0 {vdd}
 vddl vddl 0 {vlogic}
 
-* trigger through the kit inverters
-vtrig trig 0 pulse(0 {vlogic} 200n 1n 1n 300n 2u)
+* the driver loads run from rails of their own, so the idle current is the shifter's alone
+vdd3_load vdd3_load 0 {vdd}
+vhv_load vhv_load 0 {vhv}
+
+* trigger through the kit inverters, from a logic driver of about 200 ohm
+vtrig trig_src 0 pulse(0 {vlogic} 200n 1n 1n 300n 2u)
+rtrig trig_src trig 200
 xinvb ab trig vddl 0 sg13g2_inv_1
 xinva a ab vddl 0 sg13g2_inv_1
 
-* shifter into its load
-xdut a ab y vddl vdd3 0 kistack_sls
-xmnl yl y 0 0 sg13_hv_nmos w=2u l=0.6u ng=1
-xmpl yl y vdd3 vdd3 sg13_hv_pmos w=4u l=0.5u ng=1
-cwire y 0 30f
-cnext yl 0 5f
+* the pulser's loads on the trigger phases
+xca a 0 cap_cmim w=5.8u l=5.8u
+xcab ab 0 cap_cmim w=5.8u l=5.8u
 
-* power-up copies, trigger held low and high
+xdut a ab y vddl vdd3 0 kistack_sls
+
+* next stage: the driver's input, with mn1 held on and the pmos stack off
+xload y pcmd ncmd vdd3_load vhv_load out vhv_load vdd3_load 0 kistack_driver
+cw_y y 0 20f
+ccmut out 0 15p
+rcmut out 0 80k
+
+* power-up copies, trigger held low and high, each into its own driver
 vramp3 vdd3r 0 pwl(0 0 1u {vdd})
 vrampl vddlr 0 pwl(0 0 1u {vlogic})
+vramph vhvr 0 pwl(0 0 1u {vhv})
+
 xinvb0 ab0 0 vddlr 0 sg13g2_inv_1
 xinva0 a0 ab0 vddlr 0 sg13g2_inv_1
 xdut0 a0 ab0 y0 vddlr vdd3r 0 kistack_sls
-xmnl0 yl0 y0 0 0 sg13_hv_nmos w=2u l=0.6u ng=1
-xmpl0 yl0 y0 vdd3r vdd3r sg13_hv_pmos w=4u l=0.5u ng=1
-cwire0 y0 0 30f
+xload0 y0 pcmd0 ncmd0 vdd3r vhvr out0 vhvr vdd3r 0 kistack_driver
+cw_y0 y0 0 20f
+ccmut0 out0 0 15p
+rcmut0 out0 0 80k
+
 xinvb1 ab1 vddlr vddlr 0 sg13g2_inv_1
 xinva1 a1 ab1 vddlr 0 sg13g2_inv_1
 xdut1 a1 ab1 y1 vddlr vdd3r 0 kistack_sls
-xmnl1 yl1 y1 0 0 sg13_hv_nmos w=2u l=0.6u ng=1
-xmpl1 yl1 y1 vdd3r vdd3r sg13_hv_pmos w=4u l=0.5u ng=1
-cwire1 y1 0 30f
+xload1 y1 pcmd1 ncmd1 vdd3r vhvr out1 vhvr vdd3r 0 kistack_driver
+cw_y1 y1 0 20f
+ccmut1 out1 0 15p
+rcmut1 out1 0 80k
 
 .control
 set num_threads=1
-save a ab y y0 y1 vdd3 vddl vdd3#branch
-tran 20p 1.6u
+save trig a ab y xdut.q xdut.qb xdut.yb y0 y1 vdd3 vddl vdd3#branch
+tran 50p 1.6u
+write sls.raw
 
 let half_l = v(vddl)[0] / 2
 let half_3 = v(vdd3)[0] / 2
 
-* a 50 % to y 50 %
+* trigger 50 % to y 50 %, kit inverters included
 let delay_rise = -1
 let delay_fall = -1
-meas tran delay_rise trig v(a) val=$&half_l rise=1 targ v(y) val=$&half_3 rise=1 > meas.log
-meas tran delay_fall trig v(a) val=$&half_l fall=1 targ v(y) val=$&half_3 fall=1 >> meas.log
+meas tran delay_rise trig v(trig) val=$&half_l rise=1 targ v(y) val=$&half_3 rise=1 > meas.log
+meas tran delay_fall trig v(trig) val=$&half_l fall=1 targ v(y) val=$&half_3 fall=1 >> meas.log
 if delay_rise > 0
   let delay_rise_ns = delay_rise * 1e9
   echo "delay_rise_ns = $&delay_rise_ns"

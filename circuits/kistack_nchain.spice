@@ -1,25 +1,24 @@
 * kistack_nchain
 .subckt kistack_nchain in gn vdd3 vss
-* l at the 3.3 v gate-drive minimum in every stage (0.6u nmos, 0.5u pmos)
+* every stage at the 3.3 v gate-drive minimum length (0.6u nmos, 0.5u pmos)
 
 * first stage
-* small to keep the load on the ncmd gate low, with a wide pmos to speed the fall path
-xmn1 n1 in vss vss sg13_hv_nmos w=0.6u l=0.6u ng=1
-xmp1 n1 in vdd3 vdd3 sg13_hv_pmos w=1.8u l=0.5u ng=1
+xmn1 n1 in vss vss sg13_hv_nmos w=1u l=0.6u ng=1 $ its fall starts the gn rise, the slower path
+xmp1 n1 in vdd3 vdd3 sg13_hv_pmos w=1.2u l=0.5u ng=1 $ near xmn1, so that an ncmd fall kicks n1 little and n1 rises gently into n2
 
 * second stage
-* nmos wide to speed the fall path
-xmn2 n2 n1 vss vss sg13_hv_nmos w=0.8u l=0.6u ng=1
-xmp2 n2 n1 vdd3 vdd3 sg13_hv_pmos w=1.5u l=0.5u ng=1
+xmn2 n2 n1 vss vss sg13_hv_nmos w=0.8u l=0.6u ng=1 $ small, so the edges of n1 couple little into n2
+xmp2 n2 n1 vdd3 vdd3 sg13_hv_pmos w=1.5u l=0.5u ng=1 $ as xmn2
+xcn2 n2 vss cap_cmim w=4u l=4u $ 24 fF, holds the kick from n1 under 60 mv at ff_cold and ff_hot
 
 * third stage
-* pmos wide because mn1 has its largest gate capacitance at the start of the gn fall
-xmn3 n3 n2 vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-xmp3 n3 n2 vdd3 vdd3 sg13_hv_pmos w=3u l=0.5u ng=1
+xmn3 n3 n2 vss vss sg13_hv_nmos w=1.5u l=0.6u ng=1 $ its fall starts the gn rise
+xmp3 n3 n2 vdd3 vdd3 sg13_hv_pmos w=3u l=0.5u ng=1 $ mn1 has its largest gate capacitance at the start of the gn fall
+xcn3 n3 vss cap_cmim w=4u l=4u $ 24 fF, as xcn2 for the kick from n2
 
 * gn driver
-* kept weak on purpose so that gn edges are about 1.5 ns into mn1, mp4 and the wire,
-* which limits the initial current of the nmos stack
-xmn4 gn n3 vss vss sg13_hv_nmos w=0.9u l=0.6u ng=1
-xmp4 gn n3 vdd3 vdd3 sg13_hv_pmos w=2u l=0.5u ng=1
+* weak on purpose, so that gn rises in about 1.8 ns at ff_hot into mn1, mp4 and the wire,
+* which limits the initial current of the nmos stack on the falling edge
+xmn4 gn n3 vss vss sg13_hv_nmos w=1.2u l=0.6u ng=1 $ gn falls faster than it rises, because turning mn1 off early only widens the dead time
+xmp4 gn n3 vdd3 vdd3 sg13_hv_pmos w=2.2u l=0.5u ng=1 $ sets the gn rise
 .ends
