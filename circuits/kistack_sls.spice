@@ -16,7 +16,7 @@ xmkq q qb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 $ small, a wider keeper couple
 xmkqb qb q vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 $ as xmkq
 
 * latch node loads
-* the low node floats for about 0.2 ns while the opposite node falls, and is driven below vss
+* the low node floats for about 0.3 ns while the opposite node falls, and is driven below vss
 * by the gate charge of the cross-coupled devices unless its own capacitance absorbs it
 xcq q vss cap_cmim w=5u l=5u $ 38 fF, holds the dip under 60 mv at ff_hot; q rises through the weak latch pmos, so every femtofarad here adds to the rising delay
 xcqbm vdd3 qb cap_cmim w=6u l=6u $ 54 fF, for qb carries less device capacitance than q; returned to vdd3 to help the power-up bias

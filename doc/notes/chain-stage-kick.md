@@ -4,7 +4,7 @@ Symptom. In the pulse bench at ff_hot the chain's third node n3 overshot VDD3 by
 
 Cause. Each kick is the input edge of a stage coupled through the gate-drain capacitance of that stage into its own output before the output starts to move. The third stage (1/3 um) was wider than the last stage (0.9/2 um) that it drives, so little load divided its overlap charge. n2 carried the fast edge of n1 through the second stage in the same way.
 
-Attempts and fix. A 24 fF MIM capacitor on n2 and on n3, with the sizes unchanged, held every kick near 55 mV but lengthened the chain delay at ss_hot from 1.53 and 1.62 ns to 2.18 and 2.13 ns, over the 2 ns budget of the chain and PCMD gate (Kistack pulser architecture, Budgets). The chain bench's deck was run at ss_hot for this, on the schematic. Smaller third stages and smaller capacitors traded one for the other and found no point that met both. The delay was then recovered at the stages that set it:
+Attempts and fix. A 24 fF MIM capacitor on n2 and on n3, with the sizes unchanged, held the kicks to 61 mV or less at ff_hot but lengthened the chain delay at ss_hot from 1.53 and 1.62 ns to 2.18 and 2.13 ns, over the 2 ns budget of the chain and PCMD gate (Kistack pulser architecture, Budgets). The chain bench's deck was run at ss_hot for this, on the schematic. Smaller third stages and smaller capacitors traded one for the other and found no point that met both. The delay was then recovered at the stages that set it:
 
 - the third stage's NMOS went from 1 to 1.5 um and the first stage's NMOS from 0.6 to 1 um, which speed the fall of n3 that starts the GN rise,
 - the first stage's PMOS went from 1.8 to 1.2 um, which slows the rise of n1 into n2 and keeps the NCMD fall from kicking n1,

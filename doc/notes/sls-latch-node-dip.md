@@ -4,7 +4,7 @@ Symptom. In the pulse bench at ff_hot the SLS latch node q went to -0.30 V at 40
 
 Cause. The waveforms show that the dip does not form while ab falls and the input device on q turns off. q is still within 20 mV of ground then. It forms in the next 0.3 ns, while the input device on the other side pulls qb down from VDD3. Over that interval the keeper on q is turning off with qb, and the latch PMOS on q has not yet turned on, so q is held by nothing while the gate charge of the cross-coupled devices (the keeper and the latch PMOS gated by qb, and the conducting latch PMOS whose gate is q) couples the fall of qb into it. The dip is set by that charge against the capacitance of q, and the keeper's width barely enters.
 
-Attempt with wider keepers. Keepers of 2 um at L 0.6 um, with everything else unchanged, left the q dip at 204 mV (207 mV before) and doubled the qb dip to 145 mV, because the wider keepers couple more of the opposite node's fall than they hold (SLS bench at ff_hot, schematic, with the driver's input as load). The rising delay grew from 1.49 to 1.68 ns. The keepers went back to 0.5 um.
+Attempt with wider keepers. Keepers of 2 um at L 0.6 um, with everything else unchanged, left the q dip at 204 mV (207 mV before) and raised the qb dip from 62 to 145 mV, because the wider keepers couple more of the opposite node's fall than they hold (SLS bench at ff_hot, schematic, with the driver's input as load). The rising delay grew from 1.49 to 1.68 ns. The keepers went back to 0.5 um.
 
 Fix. The dip is divided down by capacitance on the latch nodes, and the coupling itself is cut where it is cheap:
 
