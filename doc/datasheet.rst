@@ -43,80 +43,18 @@ Junction temperature from -40 to 125 C. Trigger pulses of 384 ns at 1.25 MHz. Th
 Characteristics
 ---------------
 
-Schematic with estimated wire loads, CMUT load, from the run ``signoff run signoff/kistack.toml`` of this revision. The slow corners use the low rails and the fast corners the high rails.
+Every figure below is judged against the specification's rows at the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot). The slow corners use the low rails and the fast corners the high rails. The driver and the floating shifter are simulated from their extracted layouts (capacitance only) in the sign-off run, and from their schematics with estimated wire loads in the schematic run. The static shifter, the chain and the trigger inverters are schematics in both. The tables are generated, and each names the run that made it.
 
-.. list-table::
-   :header-rows: 1
+.. results: begin kistack
+.. results: end kistack
 
-   * - Parameter
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-     - Limit
-   * - Swing, % of VHV
-     - 99.8
-     - 99.8
-     - 99.6
-     - 99.8
-     - 99.7
-     - >= 94
-   * - Delay, rising, ns
-     - 11.7
-     - 12.8
-     - 17.3
-     - 8.3
-     - 11.8
-     - <= 30
-   * - Delay, falling, ns
-     - 9.7
-     - 10.3
-     - 15.3
-     - 6.6
-     - 10.2
-     - <= 30
-   * - Rise time 10 to 90 %, ns
-     - 12.0
-     - 13.7
-     - 18.0
-     - 8.4
-     - 11.6
-     - <= 30
-   * - Fall time 90 to 10 %, ns
-     - 6.9
-     - 6.3
-     - 10.8
-     - 4.8
-     - 8.2
-     - <= 30
-   * - Width error, ns
-     - -1.96
-     - -2.42
-     - -2.04
-     - -1.68
-     - -1.62
-     - within 8
-   * - hv device stress, pulsing, V
-     - 3.53
-     - 3.44
-     - 3.32
-     - 3.72
-     - 3.77
-     - <= 3.6
-   * - Junction forward bias, pulsing, V
-     - 0.23
-     - 0.21
-     - 0.19
-     - 0.25
-     - 0.30
-     - <= 0.3
-   * - HV current parked low at 125 C, uA
-     - 1.88
-     - 1.43
-     - 1.43
-     - 2.62
-     - 2.62
-     - <= 5 (stretch)
+Drawn blocks
+------------
 
-At tt the average power from all rails is 1.51 mW while pulsing continuously, and the delay sigma over 30 mismatch samples is 0.033 ns on the rising edge and 0.024 ns on the falling edge. The stress rows at ff_cold and ff_hot are not met yet and are listed in signoff/pending. Energy per pulse, jitter and the time-of-flight error budget come from the model, which is not built yet.
+The driver and the floating shifter are drawn, and each is signed off on its own (DRC with the kit's KLayout deck, LVS and extraction) with the device-stress row on its extracted netlist in its own bench.
+
+.. results: begin kistack_driver
+.. results: end kistack_driver
+
+.. results: begin kistack_fls
+.. results: end kistack_fls
