@@ -32,15 +32,18 @@ pulse:
 signoff:
 	signoff run $(CONFIG)
 
-# drawn blocks, each written by its script as build/gds/CELL.gds
+# drawn blocks, each written by its script as build/gds/CELL.gds; a script
+# that also writes the netlist to sign off, CELL_extracted.spice, gets its
+# fingers merged, which cut the driver bench's time by four to five
 layout: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.tcl layout/gds_fixup.py
 	@mkdir -p build/gds
-	rm -f $@
+	rm -f $@ build/gds/$*_extracted.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
 	@test -s $@ || { echo "$<: no $@ written, see build/gds/$*.log" >&2; exit 1; }
 	$(PYTHON_EXE) layout/gds_fixup.py $@
+	if [ -f build/gds/$*_extracted.spice ]; then python3 -m kistack.parallel build/gds/$*_extracted.spice; fi
 
 # each block's bench at each crossed corner, outside the sign-off; a run
 # whose rows miss keeps its output and fails (make -k crossed runs them all)
