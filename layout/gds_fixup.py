@@ -18,6 +18,7 @@ SALBLOCK = (28, 0)
 POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
 ENCLOSURE = 0.18
+SPACE = 0.31
 ADDED = {"rhigh": (NSD, EXTBLOCK), "rppd": (EXTBLOCK,)}
 
 
@@ -31,6 +32,10 @@ def fix_resistor(layout, cell, added):
     if region(layout, cell, POLYRES).is_empty():
         raise SystemExit(f"gds_fixup: resistor cell {cell.name} has no PolyRes body")
     implant = poly.merged().sized(int(ENCLOSURE / layout.dbu))
+    # segments drawn side by side share their marks, as a gap under the
+    # layers' minimum space would fail the rules
+    gap = int(SPACE / 2 / layout.dbu)
+    implant = implant.sized(gap).merged().sized(-gap)
     shapes = {NSD: implant, EXTBLOCK: (implant + region(layout, cell, SALBLOCK)).merged()}
     for layer in added:
         target = cell.shapes(layout.layer(*layer))
