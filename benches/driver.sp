@@ -19,6 +19,15 @@ cw_gp gp 0 50f
 ccmut out 0 15p
 rcmut out 0 80k
 
+* mn1's threshold at this corner, gn at 100 na w/l with vdd3 across it, from a copy of mn1
+vvt_gate vt_gate 0 pwl(0 0 200n 0 1200n 1.2)
+vvt_drain vt_drain 0 {vdd}
+xmn_vt vt_drain vt_gate 0 0 sg13_hv_nmos w=40u l=0.6u ng=8
+.meas tran mn1_vth_v find v(vt_gate) when i(vvt_drain)=-6.667e-6
+
+* gn at which the pcmd gate releases, second rising edge
+.meas tran gn_trip_v find v(gn) when v(xdut.mn1_off)='vdd/2' rise=2
+
 .control
 tran 0.1n 1200n 200n
 write driver.raw

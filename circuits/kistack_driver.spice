@@ -8,16 +8,16 @@ xmn3 out g3n x2 vss sg13_hv_nmos w=120u l=0.6u ng=24 $ 3x mn1, its source sits 3
 
 * pmos stack
 * mp1 and mp2 share the vhv well; mp3 has its own well on y2
-xmp1 y1 gp vhv vhv sg13_hv_pmos w=60u l=0.5u ng=12 $ sets the edge current, held below the mp2 edge-start limit
-xmp2 y2 vdd3 y1 vhv sg13_hv_pmos w=240u l=0.5u ng=48 $ 4x mp1, passes mp1's current at a small vsg so y1 stays low
-xmp3 out g3p y2 y2 sg13_hv_pmos w=240u l=0.5u ng=48 $ 4x mp1, as mp2
+xmp1 y1 gp vhv vhv sg13_hv_pmos w=80u l=0.5u ng=16 $ sets the edge current, 13.5 ns rise at ss_hot; mp2's edge start stays under 3.5 v
+xmp2 y2 vdd3 y1 vhv sg13_hv_pmos w=340u l=0.5u ng=68 $ 4x mp1, its vsg at ss_hot (y1 near 5.2 v) limits the rise
+xmp3 out g3p y2 y2 sg13_hv_pmos w=340u l=0.5u ng=68 $ as mp2
 
 * middle-node holds
 xmp4 x1 gn vdd3 vdd3 sg13_hv_pmos w=4u l=0.5u ng=1 $ holds x1 at vdd3 while mn1 is off
-xmn4 y1 gp vdd3 vss sg13_hv_nmos w=2u l=0.6u ng=1 $ holds y1 against leakage and xcy12; wider pulls current back from out in the dead time
+xmn4 y1 gp vdd3 vss sg13_hv_nmos w=4u l=0.6u ng=1 $ holds y1 against leakage and xcy12; wider pulls current back from out in the dead time
 xcx1 x1 vss cap_cmim w=18u l=18u $ 0.5 pF, absorbs the gn kick through mn1's overlap before mn1 conducts
 xcy1 y1 vhv cap_cmim w=18u l=18u $ 0.5 pF, the same for gp through mp1
-xcy12 y1 y2 cap_cmim w=18u l=18u $ 0.5 pF, y2 follows the first jump of y1 on the rising edge
+xcy12 y1 y2 cap_cmim w=14.1u l=14.1u $ 0.3 pf, y2 follows the first jump of y1 on the rising edge; more couples the falling y2 into y1 and overstresses mp1
 
 * g3n bias
 * g3n = vdd3 + 0.6 (out - vdd3) while out is above vdd3, else held at vdd3 by mp6
@@ -28,26 +28,46 @@ xcb_n g3n vdd3 cap_cmim w=24.5u l=24.5u $ 0.9 pF
 xmp6 g3n out vdd3 vhv sg13_hv_pmos w=48u l=0.5u ng=6 $ clamp gated by out; well at vhv, the only node above both terminals; holds against xca_n
 
 * g3p bias
-* g3p = vdd3 - 0.5 (vdd3 - out) while out is below vdd3, else held at vdd3 by mn6
-xra_p out g3p vss rhigh w=0.5u l=33.5u b=2 $ about 100 kohm
-xrb_p g3p vdd3 vss rhigh w=0.5u l=33.5u b=3 $ about 100 kohm, so y2 rests near vdd3 / 2
+* g3p = vdd3 - 0.6 (vdd3 - out) while out is below vdd3, else held at vdd3 by mn6
+xra_p out g3p vss rhigh w=0.5u l=27u b=2 $ about 80 kohm
+xrb_p g3p vdd3 vss rhigh w=0.5u l=40u b=3 $ about 120 kohm; g3p rests at 0.4 vdd3, which takes the edge start of mp3 down
 xca_p out g3p cap_cmim w=18u l=18u $ 0.5 pF, small because mp3's gate capacitance already couples g3p to out
 xcb_p g3p vdd3 cap_cmim w=28u l=28u $ 1.2 pF
 xmn6 g3p out vdd3 vss sg13_hv_nmos w=24u l=0.6u ng=4 $ clamp gated by out, holds against xca_p on the rising edge
 
 * input inverter
-xmn_inb inb in vss vss sg13_hv_nmos w=1u l=0.6u $ minimum load on in3
+xmn_inb inb in vss vss sg13_hv_nmos w=1u l=0.6u $ small load on in3
 xmp_inb inb in vdd3 vdd3 sg13_hv_pmos w=2u l=0.5u
+xcinb inb vss cap_cmim w=4.47u l=4.47u $ 30 ff against the in edge through the inverter's overlap
 
-* pcmd = in and not gn
-* gn's pmos sits on the vdd3 side, so gn's weak driver sees no output swing through it
-xmn_pa pcmd inb vss vss sg13_hv_nmos w=1u l=0.6u $ drives the fls input pair only
-xmn_pb pcmd gn vss vss sg13_hv_nmos w=1u l=0.6u
-xmp_pb pm gn vdd3 vdd3 sg13_hv_pmos w=4u l=0.5u $ 2x for the series pair
-xmp_pa pcmd inb pm vdd3 sg13_hv_pmos w=4u l=0.5u
+* mn1-off detector
+* A schmitt input on gn. xmp_sb only conducts once gn is a threshold below sm, and xmp_sf
+* holds sm low until mn1_off has tripped, so mn1_off rises at a gn of 0.23 to 0.33 v, under
+* mn1's own threshold at every corner. pcmd is then an interlock on mn1, not a race with
+* the fls. At the trip xcsm empties into mn1_off through xmp_sb, and the keeper finishes.
+xmp_sa sm gn vdd3 vdd3 sg13_hv_pmos w=0.5u l=1u $ weak against xmp_sf, sets the trip; small channel, so gn couples little into sm
+xmp_sb mn1_off gn sm vdd3 sg13_hv_pmos w=3u l=0.5u $ wide, so xcsm empties into mn1_off quickly at the trip
+xmp_sf sm mn1_off vss vdd3 sg13_hv_pmos w=8u l=0.5u $ 32 times the w/l of xmp_sa, which sets the trip
+xcsm sm vss cap_cmim w=3.65u l=3.65u $ 20 ff, sm floats while gn rises
+xmn_sa mn1_off gn vss vss sg13_hv_nmos w=1u l=0.6u $ small load on gn
+xmp_sk mn1_off mn1_on vdd3 vdd3 sg13_hv_pmos w=1u l=0.5u $ keeper, snaps mn1_off up after the trip and holds it against the gn edge; loses to xmn_sa
+xmp_sr sm mn1_on vdd3 vdd3 sg13_hv_pmos w=1u l=0.5u $ lifts sm with the keeper, so xmp_sb conducts fully
+
+xmn_on mn1_on mn1_off vss vss sg13_hv_nmos w=3u l=0.6u $ holds mn1_on low against the channel of xmp_pb as pcmd falls; strong, so it trips early on mn1_off
+xmp_on mn1_on mn1_off vdd3 vdd3 sg13_hv_pmos w=0.5u l=1u $ weak, so mn1_on falls once mn1_off passes about 1 v
+xcon mn1_on vss cap_cmim w=4.47u l=4.47u $ 30 ff, as xmn_on
+
+* pcmd = not (inb or mn1_on)
+* inb sits on the vdd3 side, so pm is driven whenever it is cut off from pcmd
+xmn_pa pcmd inb vss vss sg13_hv_nmos w=2u l=0.6u $ pcmd fall starts the falling edge
+xmn_pb pcmd mn1_on vss vss sg13_hv_nmos w=1u l=0.6u
+xmp_pa pm inb vdd3 vdd3 sg13_hv_pmos w=3u l=0.5u $ 3x for the series pair; wider dumps more channel charge into pm and mn1_on
+xmp_pb pcmd mn1_on pm vdd3 sg13_hv_pmos w=3u l=0.5u
+xcpcmd pcmd vss cap_cmim w=3.65u l=3.65u $ 20 ff against the overlap of the nor devices
+xcpm pm vss cap_cmim w=3.65u l=3.65u $ 20 ff, takes the channel charge of xmp_pa as inb rises
 
 * tbbm delay line
-* the same hv devices and mim loads as the floating path, 2 to 3 ns at tt
+* the same hv devices and mim loads as the floating path
 xmn_d1 d1 in vss vss sg13_hv_nmos w=0.5u l=0.6u $ minimum, delay set by xcd1
 xmp_d1 d1 in vdd3 vdd3 sg13_hv_pmos w=1u l=0.5u
 xmn_d2 d2 d1 vss vss sg13_hv_nmos w=0.5u l=0.6u
@@ -56,15 +76,17 @@ xmn_d3 d3 d2 vss vss sg13_hv_nmos w=0.5u l=0.6u $ minimum, delay set by xcd3
 xmp_d3 d3 d2 vdd3 vdd3 sg13_hv_pmos w=1u l=0.5u
 xmn_d4 ind d3 vss vss sg13_hv_nmos w=2u l=0.6u $ stiff, so the ncmd fall does not drag ind below vss
 xmp_d4 ind d3 vdd3 vdd3 sg13_hv_pmos w=4u l=0.5u
-xcd1 d1 vss cap_cmim w=9u l=9u $ 122 fF
-xcd3 d3 vss cap_cmim w=9u l=9u $ 122 fF
-xcind ind vss cap_cmim w=6u l=6u $ 54 fF against the overlap of the nor's ind devices
+xcd1 d1 vss cap_cmim w=11u l=11u $ 180 ff, about 1.5 ns of dead time on the falling edge at ff_cold
+xcd3 d3 vss cap_cmim w=11u l=11u $ as xcd1
+xcind ind vss cap_cmim w=8.2u l=8.2u $ 100 ff against the channel of xmp_nb as ncmd falls
 
 * ncmd = not (in or ind), so its rise waits tbbm for ind
-xmn_na ncmd in vss vss sg13_hv_nmos w=2u l=0.6u $ drives the chain's first stage
-xmn_nb ncmd ind vss vss sg13_hv_nmos w=2u l=0.6u
-xmp_na nm in vdd3 vdd3 sg13_hv_pmos w=8u l=0.5u $ 2x for the series pair
-xmp_nb ncmd ind nm vdd3 sg13_hv_pmos w=8u l=0.5u
+xmn_na ncmd in vss vss sg13_hv_nmos w=1u l=0.6u $ drives the chain's first stage, 2.4 um of gate
+xmn_nb ncmd ind vss vss sg13_hv_nmos w=1u l=0.6u
+xmp_na nm in vdd3 vdd3 sg13_hv_pmos w=2u l=0.5u $ 2x for the series pair; wider dumps more channel charge into nm
+xmp_nb ncmd ind nm vdd3 sg13_hv_pmos w=2u l=0.5u
+xcncmd ncmd vss cap_cmim w=3.65u l=3.65u $ 20 ff, holds ncmd against the in edge
+xcnm nm vss cap_cmim w=5.16u l=5.16u $ 40 ff, takes the channel charge of xmp_na as in rises
 
 * wire estimates
 cw_out out vss 200f
@@ -72,4 +94,9 @@ cw_x1 x1 vss 20f
 cw_x2 x2 vss 20f
 cw_y1 y1 vss 20f
 cw_y2 y2 vss 20f
+
+* well estimate
+* Capacitance extraction leaves out mp3's own n-well on y2, so this estimate stays after
+* layout and is added to the extracted netlist that is signed off.
+cwell_y2 y2 vss 60f $ well of the 340 um mp3, about 800 um2 and 180 um of edge at 2 to 7 v
 .ends
