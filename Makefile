@@ -1,8 +1,19 @@
 CONFIG ?= signoff/kistack.toml
 BENCH ?= pulse
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS = $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/kistack_*.tcl))
 
-.PHONY: setup test sim pulse signoff corners lock clean
+CROSSED = signoff/crossed/kistack_crossed.toml
+CROSSED_CORNERS = ss_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
+BLOCK_BENCHES = sls nchain driver fls
+
+DRAWN = kistack_driver kistack_fls
+RESULTS = README.md doc/datasheet.rst
+
+.PHONY: setup test sim pulse signoff schematic results kicks lock layout crossed clean
 
 setup:
 	python3 -m pip install -r requirements.txt
@@ -20,6 +31,44 @@ pulse:
 # every bench at every corner, judged
 signoff:
 	signoff run $(CONFIG)
+
+# drawn blocks, each written by its script as build/gds/CELL.gds
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl layout/gds_fixup.py
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
+	@test -s $@ || { echo "$<: no $@ written, see build/gds/$*.log" >&2; exit 1; }
+	$(PYTHON_EXE) layout/gds_fixup.py $@
+
+# each block's bench at each crossed corner, outside the sign-off; a run
+# whose rows miss keeps its output and fails (make -k crossed runs them all)
+crossed: $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench).$(corner).txt))
+
+build/crossed/%.txt: FORCE
+	@mkdir -p build/crossed
+	signoff sim $(CROSSED) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	    --out build/crossed/$* > $@ 2>&1 || { echo "$*: missed or failed, see $@" >&2; exit 1; }
+
+FORCE:
+
+# every bench on the schematics, for the side-by-side tables
+schematic:
+	signoff sim $(CONFIG) pulse ramp parked mismatch driver fls --schematic --out build/signoff/kistack.schematic
+
+# results tables of README.md and the datasheet, from the last runs of
+# make signoff, make schematic and signoff run on each drawn block
+results:
+	python3 -m kistack.results --schematic build/signoff/kistack.schematic build/signoff/kistack $(CONFIG) $(RESULTS)
+	for cell in $(DRAWN); do python3 -m kistack.results build/signoff/$$cell signoff/$$cell.toml $(RESULTS) || exit 1; done
+
+# worst kick of every low and floating node at the fast corners
+kicks:
+	for corner in ff_cold ff_hot; do \
+	    signoff sim $(CONFIG) pulse --corner $$corner --out build/kicks/$$corner || exit 1; \
+	done
+	python3 doc/plots/plot_kicks.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
