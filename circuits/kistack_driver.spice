@@ -21,16 +21,23 @@ xcy12 y1 y2 cap_cmim w=14.1u l=14.1u $ 0.3 pf, y2 follows the first jump of y1 o
 
 * g3n bias
 * g3n = vdd3 + 0.6 (out - vdd3) while out is above vdd3, else held at vdd3 by mp6
-xra_n out g3n vss rhigh w=0.5u l=27u b=2 $ about 80 kohm, upper arm
-xrb_n g3n vdd3 vss rhigh w=0.5u l=40u b=3 $ about 120 kohm, lower arm, 200 kohm in all
+* each arm is a chain of equal rhigh units of about 38 kohm, drawn side by side
+xra_n1 out ra_n1 vss rhigh w=0.5u l=13.5u $ upper arm, two units
+xra_n2 ra_n1 g3n vss rhigh w=0.5u l=13.5u
+xrb_n1 g3n rb_n1 vss rhigh w=0.5u l=13.5u $ lower arm, three units, so k = 0.6
+xrb_n2 rb_n1 rb_n2 vss rhigh w=0.5u l=13.5u
+xrb_n3 rb_n2 vdd3 vss rhigh w=0.5u l=13.5u
 xca_n out g3n cap_cmim w=24.5u l=24.5u $ 0.9 pF; with mn3's own gate capacitance the arm ratio stays near 0.6 through an edge
 xcb_n g3n vdd3 cap_cmim w=24.5u l=24.5u $ 0.9 pF
 xmp6 g3n out vdd3 vhv sg13_hv_pmos w=48u l=0.5u ng=6 $ clamp gated by out; well at vhv, the only node above both terminals; holds against xca_n
 
 * g3p bias
 * g3p = vdd3 - 0.6 (vdd3 - out) while out is below vdd3, else held at vdd3 by mn6
-xra_p out g3p vss rhigh w=0.5u l=27u b=2 $ about 80 kohm
-xrb_p g3p vdd3 vss rhigh w=0.5u l=40u b=3 $ about 120 kohm; g3p rests at 0.4 vdd3, which takes the edge start of mp3 down
+xra_p1 out ra_p1 vss rhigh w=0.5u l=13.5u $ two units, as on g3n
+xra_p2 ra_p1 g3p vss rhigh w=0.5u l=13.5u
+xrb_p1 g3p rb_p1 vss rhigh w=0.5u l=13.5u $ three units; g3p rests at 0.4 vdd3, which takes the edge start of mp3 down
+xrb_p2 rb_p1 rb_p2 vss rhigh w=0.5u l=13.5u
+xrb_p3 rb_p2 vdd3 vss rhigh w=0.5u l=13.5u
 xca_p out g3p cap_cmim w=18u l=18u $ 0.5 pF, small because mp3's gate capacitance already couples g3p to out
 xcb_p g3p vdd3 cap_cmim w=28u l=28u $ 1.2 pF
 xmn6 g3p out vdd3 vss sg13_hv_nmos w=24u l=0.6u ng=4 $ clamp gated by out, holds against xca_p on the rising edge
@@ -47,7 +54,7 @@ xcinb inb vss cap_cmim w=4.47u l=4.47u $ 30 ff against the in edge through the i
 * the fls. At the trip xcsm empties into mn1_off through xmp_sb, and the keeper finishes.
 xmp_sa sm gn vdd3 vdd3 sg13_hv_pmos w=0.5u l=1u $ weak against xmp_sf, sets the trip; small channel, so gn couples little into sm
 xmp_sb mn1_off gn sm vdd3 sg13_hv_pmos w=3u l=0.5u $ wide, so xcsm empties into mn1_off quickly at the trip
-xmp_sf sm mn1_off vss vdd3 sg13_hv_pmos w=8u l=0.5u $ 32 times the w/l of xmp_sa, which sets the trip
+xmp_sf sm mn1_off vss vdd3 sg13_hv_pmos w=8u l=0.5u ng=2 $ 32 times the w/l of xmp_sa, which sets the trip
 xcsm sm vss cap_cmim w=3.65u l=3.65u $ 20 ff, sm floats while gn rises
 xmn_sa mn1_off gn vss vss sg13_hv_nmos w=1u l=0.6u $ small load on gn
 xmp_sk mn1_off mn1_on vdd3 vdd3 sg13_hv_pmos w=1u l=0.5u $ keeper, snaps mn1_off up after the trip and holds it against the gn edge; loses to xmn_sa
@@ -88,15 +95,7 @@ xmp_nb ncmd ind nm vdd3 sg13_hv_pmos w=2u l=0.5u
 xcncmd ncmd vss cap_cmim w=3.65u l=3.65u $ 20 ff, holds ncmd against the in edge
 xcnm nm vss cap_cmim w=5.16u l=5.16u $ 40 ff, takes the channel charge of xmp_na as in rises
 
-* wire estimates
-cw_out out vss 200f
-cw_x1 x1 vss 20f
-cw_x2 x2 vss 20f
-cw_y1 y1 vss 20f
-cw_y2 y2 vss 20f
-
-* well estimate
-* Capacitance extraction leaves out mp3's own n-well on y2, so this estimate stays after
-* layout and is added to the extracted netlist that is signed off.
-cwell_y2 y2 vss 60f $ well of the 340 um mp3, about 800 um2 and 180 um of edge at 2 to 7 v
+* mp3's own n-wells put about 45 ff from y2 to the substrate (two of 251 um2 and 80 um of
+* edge each, at 2 to 7 v). Capacitance extraction leaves it out and LVS refuses an ideal
+* capacitor here, so the layout script adds it to the extracted netlist that is signed off.
 .ends
