@@ -32,14 +32,13 @@ proc vline {layer x y1 y2 {width 0.2}} {
     rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - 0.1}] [expr {$x + $h}] [expr {max($y1, $y2) + 0.1}]
 }
 
-# metal4 rail track up to topmetal2
-proc rail_stack {x y} {
-    rect metal4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    rect metal5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-    rect metal6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
-    rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+# a rail track from metal4 up to its topmetal2 strap, cut all along its length
+proc rail_strap {x1 x2 y} {
+    rect metal5 $x1 [expr {$y - 1.75}] $x2 [expr {$y + 1.75}]
+    rect via4 $x1 [expr {$y - 1.65}] $x2 [expr {$y + 1.65}]
+    rect via5 $x1 [expr {$y - 0.88}] $x2 [expr {$y + 0.88}]
+    rect metal6 [expr {$x1 - 0.4}] [expr {$y - 1.2}] [expr {$x2 + 0.4}] [expr {$y + 1.2}]
+    rect via6 $x1 [expr {$y - 0.95}] $x2 [expr {$y + 0.95}]
 }
 
 # floorplan
@@ -124,14 +123,17 @@ set units {
 
 # tracks of each channel, bottom up, with their widths
 set channels {
-    {vss 2.0 x1 1.5 x2 1.5 gn 0.3 gp 0.3 g3n 0.3 g3p 0.3 y1 0.3 vdd3 2.0 out 2.0}
-    {y1 1.5 y2 1.5 x1 0.3 gn 0.3 gp 0.3 g3n 0.3 g3p 0.3 vhv 2.0 out 2.0 vdd3 2.0}
+    {vss 3.5 x1 2.0 x2 2.0 out 3.5 gn 0.3 gp 0.3 g3n 0.3 g3p 0.3 y1 0.3 vdd3 2.0}
+    {vhv 3.5 y1 2.0 y2 2.0 out 3.5 x1 0.3 gn 0.3 gp 0.3 g3n 0.3 g3p 0.3 vdd3 2.0}
     {vss 2.0 in 0.3 sm 0.3 pcmd 0.3 inb 0.3 mn1_off 0.3 pm 0.3 mn1_on 0.3 gn 0.3 vdd3 2.0}
     {vss 2.0 in 0.3 d2 0.3 ind 0.3 nm 0.3 d1 0.3 ncmd 0.3 d3 0.3 vdd3 2.0}
     {g3p 0.3 g3n 0.3 x1 0.3 vss 2.0 out 2.0 vdd3 2.0}
     {y1 0.3 y2 0.3 g3n 0.3 g3p 0.3 vhv 2.0 out 2.0 vdd3 2.0}
 }
 set rails {out vss vhv vdd3}
+
+# channel whose strap each rail is labelled on, next to its largest current
+set feed {out 0 vss 0 vhv 1 vdd3 1}
 set ports {in pcmd ncmd gn gp out vhv vdd3 vss}
 
 # cells
@@ -175,9 +177,9 @@ proc extent {item} {
 # placement and pins
 
 set pins {}
-proc pin {channel net x y} {
+proc pin {channel net x y {width 0.2}} {
     global pins
-    dict lappend pins $channel [list $net $x $y]
+    dict lappend pins $channel [list $net $x $y $width]
 }
 
 proc mos {names generator parameters nets x y} {
@@ -197,6 +199,9 @@ proc mos {names generator parameters nets x y} {
         for {set k 0} {$k <= $nf} {incr k} {
             set xk [expr {$x + ($k - $nf / 2.0) * $p}]
             via 2 $xk [expr {$yc + $w / 2.0 - 0.18}] v v
+            if {$w >= 1.0} {
+                rect via2 [expr {$xk - 0.1}] [expr {$yc - $w / 2.0 + 0.1}] [expr {$xk + 0.1}] [expr {$yc + $w / 2.0 - 0.1}]
+            }
             if {$w < 0.8} {
                 rect metal2 [expr {$xk - 0.1}] [expr {$yc - $w / 2.0 - 0.3}] [expr {$xk + 0.1}] [expr {$yc + $w / 2.0 - 0.03}]
             }
@@ -219,11 +224,14 @@ proc mos {names generator parameters nets x y} {
     }
     set top [expr {$y + $w / 2.0 - 0.18}]
     set bottom [expr {$y - ($copy - 1) * $pitch + $w / 2.0 - 0.18}]
+    if {$w >= 1.0} {set bottom [expr {$bottom - $w + 0.28}]}
+    # stripes away from the gate and ring exits carry the edge current on wider metal3
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 ? $source : $drain}]
         set xk [expr {$x + ($k - $nf / 2.0) * $p}]
-        vline metal3 $xk $bottom $top
-        pin $::channel $net $xk $top
+        set wide [expr {$k > 1 ? $p - 0.36 : 0.2}]
+        vline metal3 $xk $bottom $top $wide
+        pin $::channel $net $xk $top $wide
     }
     set first [expr {$y - ($copy - 1) * $pitch}]
     vline metal3 $xg [expr {$first + $w / 2.0 + 0.22}] $yg
@@ -300,6 +308,7 @@ foreach row $rows {
         lassign [extent $item] u d width
         set x [expr {$x + $before + $width / 2.0}]
         set ycell [expr {$yc + $up - $u}]
+        puts "place [lindex $names 0] $x $ycell $width"
         switch $generator {
             cap_cmim {cap $names $parameters $nets $x $ycell}
             rhigh {resistors $names $x $ycell}
@@ -313,10 +322,12 @@ foreach row $rows {
     dict set track_bottom $channel $y
     foreach {net width} [lindex $channels $channel] {
         if {[lsearch $rails $net] >= 0} {
-            dict set tracks $channel $net [list [expr {$y + 2.2}] $width]
-            set y [expr {$y + 4.4}]
+            dict set tracks $channel $net [list [expr {$y + 2.5}] $width]
+            puts "track $channel $net [expr {$y + 2.5}]"
+            set y [expr {$y + 5.0}]
         } else {
             dict set tracks $channel $net [list [expr {$y + 0.6 + $width / 2.0}] $width]
+            puts "track $channel $net [expr {$y + 0.6 + $width / 2.0}]"
             set y [expr {$y + $width + 1.2}]
         }
     }
@@ -356,11 +367,18 @@ set reach_all {}
 dict for {channel list} $pins {
     set reach {}
     foreach p $list {
-        lassign $p net x y
+        lassign $p net x y wide
         if {![dict exists $tracks $channel $net]} {error "channel $channel has no track for $net"}
         lassign [dict get $tracks $channel $net] yt width
-        vline metal3 $x $y $yt
-        via 3 $x $yt v h
+        if {$width >= 1.0} {
+            set half [expr {$width / 2.0 - 0.1}]
+            set cut [expr {max($wide / 2.0 - 0.005, 0.1)}]
+            vline metal3 $x $y [expr {$yt + ($yt > $y ? $half : -$half)}] $wide
+            rect via3 [expr {$x - $cut}] [expr {$yt - $half}] [expr {$x + $cut}] [expr {$yt + $half}]
+        } else {
+            vline metal3 $x $y $yt
+            via 3 $x $yt v h
+        }
         lassign [getdef $reach $net [list $x $x]] lo hi
         dict set reach $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
     }
@@ -381,13 +399,13 @@ dict for {channel list} $pins {
             lappend named $net
         }
         if {[lsearch $rails $net] >= 0} {
-            set steps [expr {max(1, int(ceil(($hi - $lo) / 8.0)))}]
-            for {set i 0} {$i <= $steps} {incr i} {
-                rail_stack [expr {$lo + ($hi - $lo) * $i / $steps}] $yt
-            }
+            set x1 [expr {max($lo - 0.4, 0.6)}]
+            set x2 [expr {max($hi + 0.4, $x1 + 2.0)}]
+            rail_strap $x1 $x2 $yt
             set xr [dict get $rail_x $net]
-            rect metal7 [expr {$xr - 1.5}] [expr {$yt - 1.1}] [expr {$hi + 0.95}] [expr {$yt + 1.1}]
-            rect via6 [expr {$xr - 0.95}] [expr {$yt - 0.95}] [expr {$xr + 0.95}] [expr {$yt + 0.95}]
+            set half [expr {[dict get $rail_width $net] / 2.0}]
+            rect metal7 [expr {$xr - $half}] [expr {$yt - 1.5}] [expr {$x2 + 0.5}] [expr {$yt + 1.5}]
+            rect via6 [expr {$xr - $half + 0.3}] [expr {$yt - 1.4}] [expr {$xr + $half - 0.3}] [expr {$yt + 1.4}]
             lassign [getdef $rail_span $net [list $yt $yt]] lo hi
             dict set rail_span $net [list [expr {min($lo, $yt)}] [expr {max($hi, $yt)}]]
         }
@@ -414,10 +432,9 @@ dict for {net span} $rail_span {
 set index 1
 foreach net $ports {
     if {[dict exists $rail_span $net]} {
-        lassign [dict get $rail_span $net] lo hi
         set x [dict get $rail_x $net]
-        set y [expr {($lo + $hi) / 2.0}]
-        set layer metal6
+        set y [lindex [dict get $tracks [dict get $feed $net] $net] 0]
+        set layer metal7
     } else {
         foreach channel [dict keys $tracks] {
             if {[dict exists $tracks $channel $net]} break
