@@ -22,7 +22,7 @@ rcmut out 0 80k
 * mn1's threshold at this corner, gn at 100 na w/l with vdd3 across it, from a copy of mn1
 vvt_gate vt_gate 0 pwl(0 0 200n 0 1200n 1.2)
 vvt_drain vt_drain 0 {vdd}
-xmn_vt vt_drain vt_gate 0 0 sg13_hv_nmos w=40u l=0.6u ng=8
+xmn_vt vt_drain vt_gate 0 0 sg13_hv_nmos w=40u l=0.6u ng=16
 .meas tran mn1_vth_v find v(vt_gate) when i(vvt_drain)=-6.667e-6
 
 * gn at which the pcmd gate releases, second rising edge

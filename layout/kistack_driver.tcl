@@ -55,15 +55,15 @@ set rows {
     {1.2 {
         {mn3 sg13_hv_nmos {w 5 l 0.6 nf 24} {out g3n x2 vss}}
         {mn2 sg13_hv_nmos {w 5 l 0.6 nf 20} {x2 vdd3 x1 vss}}
-        {mn1 sg13_hv_nmos {w 5 l 0.6 nf 8} {x1 gn vss vss}}
+        {mn1 sg13_hv_nmos {w 2.5 l 0.6 nf 16} {x1 gn vss vss}}
         {mn4 sg13_hv_nmos {w 4 l 0.6 nf 1} {y1 gp vdd3 vss}}
-        {mn6 sg13_hv_nmos {w 6 l 0.6 nf 4} {g3p out vdd3 vss}}}}
+        {mn6 sg13_hv_nmos {w 6 l 0.6 nf 4} {g3p out vdd3 vss}}
+        {mp4 sg13_hv_pmos {w 4 l 0.5 nf 1} {x1 gn vdd3 vdd3} 3.0}}}
     {3.0 {
         {{mp3a mp3b} sg13_hv_pmos {w 5 l 0.5 nf 34} {out g3p y2 y2}}
         {{mp2a mp2b} sg13_hv_pmos {w 5 l 0.5 nf 34} {y2 vdd3 y1 vhv}}
-        {mp1 sg13_hv_pmos {w 5 l 0.5 nf 16} {y1 gp vhv vhv} 1.5}
-        {mp6 sg13_hv_pmos {w 8 l 0.5 nf 6} {g3n out vdd3 vhv} 1.5}
-        {mp4 sg13_hv_pmos {w 4 l 0.5 nf 1} {x1 gn vdd3 vdd3}}}}
+        {mp1 sg13_hv_pmos {w 2.5 l 0.5 nf 32} {y1 gp vhv vhv} 1.5}
+        {mp6 sg13_hv_pmos {w 8 l 0.5 nf 6} {g3n out vdd3 vhv} 1.5}}}
     {1.5 {
         {xcinb cap_cmim {w 4.47 l 4.47} {inb vss}}
         {xmn_inb sg13_hv_nmos {w 1 l 0.6 nf 1} {inb in vss vss}}
@@ -123,14 +123,18 @@ set units {
 
 # tracks of each channel, bottom up, with their widths
 set channels {
-    {vss 3.5 x1 2.0 x2 2.0 out 3.5 gn 0.3 gp 0.3 g3n 0.3 g3p 0.3 y1 0.3 vdd3 2.0}
-    {vhv 3.5 y1 2.0 y2 2.0 out 3.5 x1 0.3 gn 0.3 gp 0.3 g3n 0.3 g3p 0.3 vdd3 2.0}
-    {vss 2.0 in 0.3 sm 0.3 pcmd 0.3 inb 0.3 mn1_off 0.3 pm 0.3 mn1_on 0.3 gn 0.3 vdd3 2.0}
-    {vss 2.0 in 0.3 d2 0.3 ind 0.3 nm 0.3 d1 0.3 ncmd 0.3 d3 0.3 vdd3 2.0}
-    {g3p 0.3 g3n 0.3 x1 0.3 vss 2.0 out 2.0 vdd3 2.0}
-    {y1 0.3 y2 0.3 g3n 0.3 g3p 0.3 vhv 2.0 out 2.0 vdd3 2.0}
+    {vss 5.0 x1 2.0 x2 2.0 out 3.5 gn 0.3 gp 0.3 g3n 0.3 g3p 0.3 y1 0.3 vdd3 2.0}
+    {vhv 5.0 y1 2.0 y2 2.0 out 3.5 x1 0.3 gn 0.3 gp 0.3 g3n 0.3 g3p 0.3 vdd3 2.0}
+    {vss 1.0 in 0.3 sm 0.3 pcmd 0.3 inb 0.3 mn1_off 0.3 pm 0.3 mn1_on 0.3 gn 0.3 vdd3 1.0}
+    {vss 1.0 in 0.3 d2 0.3 ind 0.3 nm 0.3 d1 0.3 ncmd 0.3 d3 0.3 vdd3 1.0}
+    {g3p 0.3 g3n 0.3 x1 0.3 vss 1.0 out 1.0 vdd3 1.0}
+    {y1 0.3 y2 0.3 g3n 0.3 g3p 0.3 vhv 1.0 out 1.0 vdd3 1.0}
 }
 set rails {out vss vhv vdd3}
+
+# rails with topmetal2 straps, where the stacks draw their edge current; elsewhere a
+# rail is a plain metal4 track tied to its topmetal1 rail at the left edge
+set heavy {0 {vss out vdd3} 1 {vhv out vdd3}}
 
 # channel whose strap each rail is labelled on, next to its largest current
 set feed {out 0 vss 0 vhv 1 vdd3 1}
@@ -321,7 +325,7 @@ foreach row $rows {
     # channel tracks
     dict set track_bottom $channel $y
     foreach {net width} [lindex $channels $channel] {
-        if {[lsearch $rails $net] >= 0} {
+        if {[lsearch [getdef $heavy $channel {}] $net] >= 0} {
             dict set tracks $channel $net [list [expr {$y + 2.5}] $width]
             puts "track $channel $net [expr {$y + 2.5}]"
             set y [expr {$y + 5.0}]
@@ -357,8 +361,8 @@ dict for {net list} $spread {
     if {[llength $list] > 1} {dict set spines $net [expr {$xright + 0.5 + 2.0 * [dict size $spines]}]}
 }
 
-set rail_x {out -4.0 vss -11.0 vhv -18.0 vdd3 -24.5}
-set rail_width {out 5.0 vss 5.0 vhv 5.0 vdd3 4.0}
+set rail_x {out -4.0 vss -9.5 vhv -13.7 vdd3 -17.9}
+set rail_width {out 5.0 vss 2.0 vhv 2.0 vdd3 2.0}
 set rail_span {}
 set spine_span {}
 set named {}
@@ -398,14 +402,24 @@ dict for {channel list} $pins {
             label $net c metal4
             lappend named $net
         }
-        if {[lsearch $rails $net] >= 0} {
+        if {[lsearch $rails $net] >= 0 && [lsearch [getdef $heavy $channel {}] $net] < 0} {
+            set xr [dict get $rail_x $net]
+            rect metal4 $xr [expr {$yt - $half}] [expr {$lo - 0.4}] [expr {$yt + $half}]
+            rect metal5 [expr {$xr - 0.9}] [expr {$yt - 0.9}] [expr {$xr + 0.9}] [expr {$yt + 0.9}]
+            rect via4 [expr {$xr - 0.8}] [expr {$yt - $half + 0.1}] [expr {$xr + 0.8}] [expr {$yt + $half - 0.1}]
+            rect via5 [expr {$xr - 0.55}] [expr {$yt - 0.55}] [expr {$xr + 0.55}] [expr {$yt + 0.55}]
+            lassign [getdef $rail_span $net [list $yt $yt]] lo hi
+            dict set rail_span $net [list [expr {min($lo, $yt)}] [expr {max($hi, $yt)}]]
+        } elseif {[lsearch $rails $net] >= 0} {
             set x1 [expr {max($lo - 0.4, 0.6)}]
             set x2 [expr {max($hi + 0.4, $x1 + 2.0)}]
             rail_strap $x1 $x2 $yt
             set xr [dict get $rail_x $net]
             set half [expr {[dict get $rail_width $net] / 2.0}]
             rect metal7 [expr {$xr - $half}] [expr {$yt - 1.5}] [expr {$x2 + 0.5}] [expr {$yt + 1.5}]
-            rect via6 [expr {$xr - $half + 0.3}] [expr {$yt - 1.4}] [expr {$xr + $half - 0.3}] [expr {$yt + 1.4}]
+            set pad [expr {max($half, 1.3)}]
+            rect metal6 [expr {$xr - $pad}] [expr {$yt - 1.6}] [expr {$xr + $pad}] [expr {$yt + 1.6}]
+            rect via6 [expr {$xr - $pad + 0.3}] [expr {$yt - 1.4}] [expr {$xr + $pad - 0.3}] [expr {$yt + 1.4}]
             lassign [getdef $rail_span $net [list $yt $yt]] lo hi
             dict set rail_span $net [list [expr {min($lo, $yt)}] [expr {max($hi, $yt)}]]
         }
@@ -434,7 +448,7 @@ foreach net $ports {
     if {[dict exists $rail_span $net]} {
         set x [dict get $rail_x $net]
         set y [lindex [dict get $tracks [dict get $feed $net] $net] 0]
-        set layer metal7
+        set layer [expr {[lsearch [getdef $heavy [dict get $feed $net] {}] $net] >= 0 ? "metal7" : "metal6"}]
     } else {
         foreach channel [dict keys $tracks] {
             if {[dict exists $tracks $channel $net]} break
