@@ -45,7 +45,7 @@ xmn6 g3p out vdd3 vss sg13_hv_nmos w=24u l=0.6u ng=4 $ clamp gated by out, holds
 * input inverter
 xmn_inb inb in vss vss sg13_hv_nmos w=1u l=0.6u $ small load on in3
 xmp_inb inb in vdd3 vdd3 sg13_hv_pmos w=2u l=0.5u
-xcinb inb vss cap_cmim w=4.47u l=4.47u $ 30 ff against the in edge through the inverter's overlap
+xcinb inb vss cap_cmim w=5.16u l=5.16u $ 40 ff against the in edge through the inverter's overlap and wiring
 
 * mn1-off detector
 * A schmitt input on gn. xmp_sb only conducts once gn is a threshold below sm, and xmp_sf
@@ -62,7 +62,7 @@ xmp_sr sm mn1_on vdd3 vdd3 sg13_hv_pmos w=1u l=0.5u $ lifts sm with the keeper, 
 
 xmn_on mn1_on mn1_off vss vss sg13_hv_nmos w=3u l=0.6u $ holds mn1_on low against the channel of xmp_pb as pcmd falls; strong, so it trips early on mn1_off
 xmp_on mn1_on mn1_off vdd3 vdd3 sg13_hv_pmos w=0.5u l=1u $ weak, so mn1_on falls once mn1_off passes about 1 v
-xcon mn1_on vss cap_cmim w=4.47u l=4.47u $ 30 ff, as xmn_on
+xcon mn1_on vss cap_cmim w=5.77u l=5.77u $ 50 ff, as xmn_on; the drawn gate-drain wiring of xmp_pb adds to its kick
 
 * pcmd = not (inb or mn1_on)
 * inb sits on the vdd3 side, so pm is driven whenever it is cut off from pcmd
@@ -93,7 +93,7 @@ xmn_nb ncmd ind vss vss sg13_hv_nmos w=1u l=0.6u
 xmp_na nm in vdd3 vdd3 sg13_hv_pmos w=2u l=0.5u $ 2x for the series pair; wider dumps more channel charge into nm
 xmp_nb ncmd ind nm vdd3 sg13_hv_pmos w=2u l=0.5u
 xcncmd ncmd vss cap_cmim w=3.65u l=3.65u $ 20 ff, holds ncmd against the in edge
-xcnm nm vss cap_cmim w=5.16u l=5.16u $ 40 ff, takes the channel charge of xmp_na as in rises
+xcnm nm vss cap_cmim w=7.75u l=7.75u $ 90 ff, takes the channel charge of xmp_na as in rises; the drawn nm has little junction of its own
 
 * mp3's own n-wells put about 45 ff from y2 to the substrate (two of 251 um2 and 80 um of
 * edge each, at 2 to 7 v). Capacitance extraction leaves it out and LVS refuses an ideal

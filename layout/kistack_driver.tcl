@@ -65,7 +65,7 @@ set rows {
         {mp1 sg13_hv_pmos {w 2.5 l 0.5 nf 32} {y1 gp vhv vhv} 1.5}
         {mp6 sg13_hv_pmos {w 8 l 0.5 nf 6} {g3n out vdd3 vhv} 1.5}}}
     {1.5 {
-        {xcinb cap_cmim {w 4.47 l 4.47} {inb vss}}
+        {xcinb cap_cmim {w 5.16 l 5.16} {inb vss}}
         {xmn_inb sg13_hv_nmos {w 1 l 0.6 nf 1} {inb in vss vss}}
         {xmn_pa sg13_hv_nmos {w 2 l 0.6 nf 1} {pcmd inb vss vss}}
         {xmn_pb sg13_hv_nmos {w 1 l 0.6 nf 1} {pcmd mn1_on vss vss}}
@@ -82,7 +82,7 @@ set rows {
         {xmp_sf sg13_hv_pmos {w 4 l 0.5 nf 2} {sm mn1_off vss vdd3}}
         {xcpm cap_cmim {w 3.65 l 3.65} {pm vss} 3.0}
         {xcpcmd cap_cmim {w 3.65 l 3.65} {pcmd vss}}
-        {xcon cap_cmim {w 4.47 l 4.47} {mn1_on vss}}
+        {xcon cap_cmim {w 5.77 l 5.77} {mn1_on vss}}
         {xcsm cap_cmim {w 3.65 l 3.65} {sm vss}}}}
     {1.5 {
         {xcd1 cap_cmim {w 11 l 11} {d1 vss}}
@@ -101,7 +101,7 @@ set rows {
         {xcd3 cap_cmim {w 11 l 11} {d3 vss} 3.0}
         {xcind cap_cmim {w 8.2 l 8.2} {ind vss}}
         {xcncmd cap_cmim {w 3.65 l 3.65} {ncmd vss}}
-        {xcnm cap_cmim {w 5.16 l 5.16} {nm vss}}}}
+        {xcnm cap_cmim {w 7.75 l 7.75} {nm vss}}}}
     {2.0 {
         {xcb_p cap_cmim {w 28 l 28} {g3p vdd3}}
         {xca_n cap_cmim {w 24.5 l 24.5} {out g3n}}
@@ -121,12 +121,13 @@ set units {
     {out 6} {g3p 5} {g3p 8} {9 7} {8 vdd3}
 }
 
-# tracks of each channel, bottom up, with their widths
+# tracks of each channel, bottom up, with their widths; a node that is held weakly
+# while a neighbour switches sits next to a rail or a quiet track
 set channels {
     {vss 5.0 x1 2.0 x2 2.0 out 3.5 gn 0.3 gp 0.3 g3n 0.3 g3p 0.3 y1 0.3 vdd3 2.0}
     {vhv 5.0 y1 2.0 y2 2.0 out 3.5 x1 0.3 gn 0.3 gp 0.3 g3n 0.3 g3p 0.3 vdd3 2.0}
-    {vss 1.0 in 0.3 sm 0.3 pcmd 0.3 inb 0.3 mn1_off 0.3 pm 0.3 mn1_on 0.3 gn 0.3 vdd3 1.0}
-    {vss 1.0 in 0.3 d2 0.3 ind 0.3 nm 0.3 d1 0.3 ncmd 0.3 d3 0.3 vdd3 1.0}
+    {vss 1.0 in 0.3 mn1_off 0.3 pcmd 0.3 sm 0.3 inb 0.3 gn 0.3 pm 0.3 vdd3 1.0 mn1_on 0.3}
+    {vss 1.0 nm 0.3 d3 0.3 in 0.3 ind 0.3 d1 0.3 ncmd 0.3 d2 0.3 vdd3 1.0}
     {g3p 0.3 g3n 0.3 x1 0.3 vss 1.0 out 1.0 vdd3 1.0}
     {y1 0.3 y2 0.3 g3n 0.3 g3p 0.3 vhv 1.0 out 1.0 vdd3 1.0}
 }
