@@ -43,10 +43,10 @@ proc rail_strap {x1 x2 y} {
 
 # floorplan
 # Every row has a channel above it. Pins leave a row upwards on metal3 and land on
-# the channel's metal4 track of their net. Rails are metal4 tracks tied up to
-# topmetal2 straps, which meet topmetal1 rails at the left edge, so OUT joins MN3
-# and MP3 there. A signal with tracks in two channels joins them on a metal5 spine
-# at the right edge.
+# the channel's metal4 track of their net. The rails of the two stack channels are
+# metal4 tracks cut up to topmetal2 straps, which meet the topmetal1 rails at the
+# left edge, so OUT joins MN3 and MP3 there. A signal with tracks in two channels
+# joins them on a metal5 spine at the right edge.
 # Each device: instance, generator, parameters, nets (mos: drain gate source bulk,
 # cap: top bottom), and a gap before it. A pair of names draws a second copy above
 # the first, whose stripes line up with it, for stacks wider than a row.
@@ -295,7 +295,6 @@ proc resistors {name x y} {
 
 set y 0.0
 set channel 0
-set row_tops {}
 foreach row $rows {
     lassign $row gap items
     set up 0
@@ -313,7 +312,6 @@ foreach row $rows {
         lassign [extent $item] u d width
         set x [expr {$x + $before + $width / 2.0}]
         set ycell [expr {$yc + $up - $u}]
-        puts "place [lindex $names 0] $x $ycell $width"
         switch $generator {
             cap_cmim {cap $names $parameters $nets $x $ycell}
             rhigh {resistors $names $x $ycell}
@@ -324,19 +322,21 @@ foreach row $rows {
     set y [expr {$yc + $up + 0.8}]
 
     # channel tracks
-    dict set track_bottom $channel $y
     foreach {net width} [lindex $channels $channel] {
         if {[lsearch [getdef $heavy $channel {}] $net] >= 0} {
             dict set tracks $channel $net [list [expr {$y + 2.5}] $width]
-            puts "track $channel $net [expr {$y + 2.5}]"
             set y [expr {$y + 5.0}]
         } else {
             dict set tracks $channel $net [list [expr {$y + 0.6 + $width / 2.0}] $width]
-            puts "track $channel $net [expr {$y + 0.6 + $width / 2.0}]"
             set y [expr {$y + $width + 1.2}]
         }
     }
     set y [expr {$y + 1.0}]
+    if {$channel == 1} {
+        # room for the p+ ring between the stacks and the logic
+        set ring_top $y
+        set y [expr {$y + 2.4}]
+    }
     incr channel
 }
 
@@ -430,6 +430,25 @@ dict for {channel list} $pins {
         }
     }
 }
+
+# p+ ring to VSS around the stacks, which carry the edge current, apart from the logic
+proc tie {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+set ring_right [expr {$xright - 1.0}]
+tie -1.0 -1.4 $ring_right -0.8
+tie -1.0 [expr {$ring_top + 0.3}] $ring_right [expr {$ring_top + 0.9}]
+tie -1.0 -1.4 -0.4 [expr {$ring_top + 0.9}]
+tie [expr {$ring_right - 0.6}] -1.4 $ring_right [expr {$ring_top + 0.9}]
+lassign [dict get $tracks 0 vss] yt width
+via 1 -0.7 $yt h h
+via 2 -0.7 $yt h v
+via 3 -0.7 $yt v h
+rect metal2 -0.9 [expr {$yt - 0.25}] -0.5 [expr {$yt + 0.25}]
+rect metal3 -0.9 [expr {$yt - 0.25}] -0.5 [expr {$yt + 0.25}]
+rect metal4 -0.9 [expr {$yt - 0.5}] [expr {[lindex [dict get $reach_all 0 vss] 0] - 0.3}] [expr {$yt + 0.5}]
 
 # spines and rails
 dict for {net span} $spine_span {

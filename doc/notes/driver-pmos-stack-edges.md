@@ -11,4 +11,4 @@ Attempts at the rise-time stretch row at ss_hot, each with the driver bench at f
 1. MP2 and MP3 from 240 to 340 um, xcy12 resized with them to 0.42 pF. Rise 17.06 ns at ss_hot, missed, and MP1 rose to 3.611 V at ff_hot, because the larger xcy12 coupled more of Y2's fall into Y1.
 2. As 1, with MP1 from 60 to 80 um and xcy12 back at 0.3 pF. Rise 13.48 ns at ss_hot, met. MP1 3.556 V at ff_cold and 3.574 V at ff_hot, MP2 3.478 V and MP3 3.466 V at ff_cold.
 
-The second attempt is the design. Its rising edge at ff_cold is 6.3 ns, so the peak OUT current, and with it the rail currents that the layout must carry, grew with it.
+The second attempt is the design. Its rising edge at ff_cold is 6.0 ns, so the peak OUT current, and with it the rail currents that the layout must carry, grew with it. As drawn, MN1 and MP1 have 16 and 32 fingers of 2.5 um, and the schematic then gives a rise of 12.99 ns at ss_hot, MP1 at 3.558 V at ff_cold and 3.572 V at ff_hot, and MP3 at 3.462 V at ff_cold (`signoff sim signoff/kistack.toml pulse --corner ss_hot`, `signoff sim signoff/kistack.toml driver --corner ff_cold` and `--corner ff_hot`).
