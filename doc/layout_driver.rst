@@ -124,6 +124,6 @@ DRC, LVS and extraction in signoff/kistack_driver.toml pass on the GDS that ``ma
    * - Extraction
      - the project's netlist matches the schematic and holds Magic's capacitance
    * - driver_hv_stress
-     - 3.397 V at tt, 3.209 V at ss_cold, 3.593 V at ff_hot, against 3.6 V; the worst device is a finger of MP1 as Y1 dips under VDD3 at the end of the falling edge
+     - 3.397 V at tt, 3.221 V at ss_cold, 3.593 V at ff_hot, against 3.6 V; the worst device is a finger of MP1 as Y1 dips under VDD3 at the end of the falling edge
 
-On the extracted driver the rising delay of the driver bench is 13.7 to 14.4 ns at these corners, about 3 ns more than on the schematic, because the wiring of the MN1-off detector slows its trip.
+On the extracted driver the rising delay of the driver bench is 13.5 to 14.2 ns at these corners, about 3 ns more than on the schematic, because the wiring of the MN1-off detector slows its trip.

@@ -8,10 +8,10 @@ Fix. GN now reaches the PCMD gate through a Schmitt detector whose output MN1_OF
 
 | Corner | mn1_vth_v (V) | gn_trip_v (V) | dead_rise_ns | dead_fall_ns |
 |---|---|---|---|---|
-| tt | 0.571 | 0.013 | 3.91 | 2.45 |
-| ss_cold | 0.674 | 0.008 | 3.76 | 3.20 |
-| ss_hot | 0.539 | 0.012 | 5.92 | 4.65 |
-| ff_cold | 0.559 | 0.015 | 2.75 | 1.37 |
-| ff_hot | 0.424 | 0.021 | 4.41 | 2.06 |
+| tt | 0.571 | 0.008 | 3.84 | 2.67 |
+| ss_cold | 0.674 | 0.005 | 3.72 | 3.46 |
+| ss_hot | 0.539 | 0.008 | 5.82 | 5.03 |
+| ff_cold | 0.559 | 0.010 | 2.68 | 1.49 |
+| ff_hot | 0.424 | 0.014 | 4.27 | 2.25 |
 
-These come from the schematic, `signoff sim signoff/kistack.toml driver --corner CORNER`. The slowest detector path costs about 1.8 ns at ss_hot, so the rising delay grew by about 2 ns there. The delay line's two MIM loads went from 122 to 180 fF, which lengthens TBBM and brings the falling delay back in line with the rising one. In the pulse bench the dead times are 2.89 and 1.45 ns at ff_cold, 4.60 and 2.20 ns at ff_hot and 6.21 and 4.85 ns at ss_hot (rising, falling), with width errors of -1.16, -1.28 and -0.61 ns (`signoff sim signoff/kistack.toml pulse --corner CORNER`, schematic). On the extracted driver the wiring of the detector adds about 2 ns to the rising dead time (5.98 to 6.66 ns at tt, ss_cold and ff_hot, `signoff run signoff/kistack_driver.toml --only spec`). The project rows dead_rise and dead_fall now hold both at every corner to at least 0.5 ns.
+These come from the schematic, `signoff sim signoff/kistack.toml driver --corner CORNER`. The slowest detector path costs about 1.8 ns at ss_hot, so the rising delay grew by about 2 ns there. The delay line's two MIM loads went from 122 to 180 fF, which lengthens TBBM and brings the falling delay back in line with the rising one. In the pulse bench the dead times are 2.82 and 1.55 ns at ff_cold, 4.46 and 2.35 ns at ff_hot and 6.12 and 5.18 ns at ss_hot (rising, falling), with width errors of -1.20, -1.23 and -1.22 ns (`signoff sim signoff/kistack.toml pulse --corner CORNER`, schematic). On the extracted driver the wiring of the detector adds about 2 ns to the rising dead time (5.95 to 6.54 ns at tt, ss_cold and ff_hot, `signoff run signoff/kistack_driver.toml --only spec`). The project rows dead_rise and dead_fall now hold both at every corner to at least 0.5 ns.
