@@ -2,13 +2,13 @@
 .subckt kistack_driver in pcmd ncmd gn gp out vhv vdd3 vss
 
 * nmos stack
-xmn1 x1 gn vss vss sg13_hv_nmos w=40u l=0.6u ng=16 $ sets the edge current, about 7 ns fall into 15 pF at tt
+xmn1 x1 gn vss vss sg13_hv_nmos w=40u l=0.6u ng=16 $ sets the edge current, about 7 ns fall into 15 pF at tt; 16 fingers spread it over eight source stripes
 xmn2 x2 vdd3 x1 vss sg13_hv_nmos w=100u l=0.6u ng=20 $ 2.5x mn1, small vgs at the edge start keeps mn3 under 3.5 v
 xmn3 out g3n x2 vss sg13_hv_nmos w=120u l=0.6u ng=24 $ 3x mn1, its source sits 3 v above the substrate, so its threshold is near 1.3 v
 
 * pmos stack
 * mp1 and mp2 share the vhv well; mp3 has its own well on y2
-xmp1 y1 gp vhv vhv sg13_hv_pmos w=80u l=0.5u ng=32 $ sets the edge current, 13.5 ns rise at ss_hot; mp2's edge start stays under 3.5 v
+xmp1 y1 gp vhv vhv sg13_hv_pmos w=80u l=0.5u ng=32 $ sets the edge current, 13 ns rise at ss_hot; mp2's edge start stays under 3.5 v
 xmp2 y2 vdd3 y1 vhv sg13_hv_pmos w=340u l=0.5u ng=68 $ 4x mp1, its vsg at ss_hot (y1 near 5.2 v) limits the rise
 xmp3 out g3p y2 y2 sg13_hv_pmos w=340u l=0.5u ng=68 $ as mp2
 
@@ -21,7 +21,7 @@ xcy12 y1 y2 cap_cmim w=14.1u l=14.1u $ 0.3 pf, y2 follows the first jump of y1 o
 
 * g3n bias
 * g3n = vdd3 + 0.6 (out - vdd3) while out is above vdd3, else held at vdd3 by mp6
-* each arm is a chain of equal rhigh units of about 38 kohm, drawn side by side
+* each arm is a chain of equal rhigh units of 27 squares, drawn side by side
 xra_n1 out ra_n1 vss rhigh w=0.5u l=13.5u $ upper arm, two units
 xra_n2 ra_n1 g3n vss rhigh w=0.5u l=13.5u
 xrb_n1 g3n rb_n1 vss rhigh w=0.5u l=13.5u $ lower arm, three units, so k = 0.6
