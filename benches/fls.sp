@@ -1,49 +1,62 @@
-fls bench: floating shifter into the gate of MP1
+kistack fls bench: floating shifter driven from the PCMD gate, into the gate of MP1
 
 * rails ramp together over 1 us, then hold
 vhv vhv 0 pwl(0 0 1u {vhv})
 vdd3 vdd3 0 pwl(0 0 1u {vdd})
-vdrv vdrv 0 pwl(0 0 1u {vdd})
 
-* pcmd: 2.2 us high, 2.2 us low, then three 384 ns pulses at 1.25 MHz
-vcmd cmd 0 pwl(0 0 2.5u 0 2.501u {vdd} 4.7u {vdd} 4.701u 0
-+ 6.9u 0 6.901u {vdd} 7.284u {vdd} 7.285u 0
-+ 7.7u 0 7.701u {vdd} 8.084u {vdd} 8.085u 0
-+ 8.5u 0 8.501u {vdd} 8.884u {vdd} 8.885u 0)
+* current probes on the shifter's own rails
+vmhv vhv vhv_fls 0
+vm3 vdd3 vdd3_fls 0
 
-* pcmd gate in the driver
-xmn_drv1 cmdb cmd 0 0 sg13_hv_nmos w=1u l=0.6u
-xmp_drv1 cmdb cmd vdrv vdrv sg13_hv_pmos w=2u l=0.5u
-xmn_drv2 in cmdb 0 0 sg13_hv_nmos w=2u l=0.6u
-xmp_drv2 in cmdb vdrv vdrv sg13_hv_pmos w=4u l=0.5u
+* in3 as the static shifter gives it: low through the ramp and 2 us after it,
+* high for 2.2 us, then three 384 ns pulses at 1.25 MHz
+vin in_src 0 pwl(0 0 3u 0 3.001u {vdd} 5.2u {vdd} 5.201u 0
++ 5.6u 0 5.601u {vdd} 5.984u {vdd} 5.985u 0
++ 6.4u 0 6.401u {vdd} 6.784u {vdd} 6.785u 0
++ 7.2u 0 7.201u {vdd} 7.584u {vdd} 7.585u 0)
+xmn_s1 in_b in_src 0 0 sg13_hv_nmos w=1u l=0.6u
+xmp_s1 in_b in_src vdd3 vdd3 sg13_hv_pmos w=2u l=0.5u
+xmn_s2 in3 in_b 0 0 sg13_hv_nmos w=2u l=0.6u
+xmp_s2 in3 in_b vdd3 vdd3 sg13_hv_pmos w=6u l=0.5u
 
-x1 in gp vhv vdd3 0 kistack_fls
+* the driver's pcmd gate feeds the shifter, whose gp drives mp1 into the cmut
+xdrv in3 pcmd ncmd gn gp out vhv vdd3 0 kistack_driver
+xchain ncmd gn vdd3 0 kistack_nchain
+xdut pcmd gp vhv_fls vdd3_fls 0 kistack_fls
+ccmut out 0 15p
+rcmut out 0 80k
 
-* mp1 gate and its wire
-xmp1 vhv gp vhv vhv sg13_hv_pmos w=80u l=0.5u ng=8
-cwire gp 0 50f
+* wire estimates of the pulser
+cw_pcmd pcmd 0 20f
+cw_gn gn 0 50f
+cw_gp gp 0 50f
 
 .control
 set num_threads=1
-save in gp vhv vdd3 i(vhv) i(vdd3) x1.inb x1.q x1.qb x1.bias_q x1.bias_qb
-+ x1.casc_q x1.casc_qb x1.foot_q x1.foot_qb x1.buf1 x1.buf2
-+ x1.kgate_q x1.kgate_qb
-tran 0.05n 9.6u
+save in3 pcmd gp out vhv vdd3 vhv_fls vdd3_fls i(vmhv) i(vm3)
++ xdut.inb xdut.dly1 xdut.dly2 xdut.dly3 xdut.dly4
++ xdut.kick_q xdut.kick_q_s xdut.kick_qb xdut.kick_qb_s xdut.kgate_q xdut.kgate_qb
++ xdut.foot_q xdut.casc_q xdut.bias_q xdut.foot_qb xdut.casc_qb xdut.bias_qb
++ xdut.q xdut.qb xdut.buf1 xdut.buf2
+tran 0.1n 8u
+write fls.raw
 
 * thresholds
+let vdd_v = -1
+let vhv_v = -1
 meas tran vdd_v find v(vdd3) at=2u
 meas tran vhv_v find v(vhv) at=2u
 let in_mid = vdd_v/2
 let gp_mid = (vdd_v + vhv_v)/2
 
-* delays, each edge after a long hold and in pulsing
+* delays, pcmd to gp, each edge after a long hold and pulsing
 let fall_worst = 0
 let rise_worst = 0
 let fails = 0
 let edge = 1
 while edge <= 4
   let delay = -1
-  meas tran delay trig v(in) val=$&in_mid td=2u rise=$&edge targ v(gp) val=$&gp_mid td=2u fall=$&edge
+  meas tran delay trig v(pcmd) val=$&in_mid td=2u rise=$&edge targ v(gp) val=$&gp_mid td=2u fall=$&edge
   if delay > 0
     if delay > fall_worst
       let fall_worst = delay
@@ -52,7 +65,7 @@ while edge <= 4
     let fails = fails + 1
   end
   let delay = -1
-  meas tran delay trig v(in) val=$&in_mid td=2u fall=$&edge targ v(gp) val=$&gp_mid td=2u rise=$&edge
+  meas tran delay trig v(pcmd) val=$&in_mid td=2u fall=$&edge targ v(gp) val=$&gp_mid td=2u rise=$&edge
   if delay > 0
     if delay > rise_worst
       let rise_worst = delay
@@ -89,81 +102,54 @@ else
   echo "error: gp edge measures failed"
 end
 
-* latch high node at the end of each 2.2 us hold
-meas tran q_held find v(x1.q) at=4.69u
-meas tran qb_held find v(x1.qb) at=6.89u
-meas tran vhv_held find v(vhv) at=6.89u
-let high_node_drop_mv = (vhv_held - q_held)*1e3
-if qb_held < q_held
-  let high_node_drop_mv = (vhv_held - qb_held)*1e3
+* latch high node at the end of each 2 us hold, qb while in3 is low, q while it is high
+let qb_held = -1
+let q_held = -1
+let vhv_held = -1
+meas tran qb_held find v(xdut.qb) at=2.99u
+meas tran q_held find v(xdut.q) at=5.19u
+meas tran vhv_held find v(vhv) at=5.19u
+if qb_held > 0 & q_held > 0 & vhv_held > 0
+  let high_node_drop_mv = (vhv_held - q_held)*1e3
+  if qb_held < q_held
+    let high_node_drop_mv = (vhv_held - qb_held)*1e3
+  end
+  echo "high_node_drop_mv = $&high_node_drop_mv"
+else
+  echo "error: latch hold measures failed"
 end
-echo "high_node_drop_mv = $&high_node_drop_mv"
 
 * gp parked after the ramp
-meas tran gp_parked find v(gp) at=2.45u
-let ramp_gp_drop_mv = (vhv_v - gp_parked)*1e3
-echo "ramp_gp_drop_mv = $&ramp_gp_drop_mv"
-
-* rail currents, pulsing and parked low
-meas tran i3_avg avg i(vdd3) from=6.9u to=9.3u
-meas tran ihv_avg avg i(vhv) from=6.9u to=9.3u
-meas tran ihv_low avg i(vhv) from=6.5u to=6.89u
-meas tran i3_low avg i(vdd3) from=6.5u to=6.89u
-let ivdd3_ua = -i3_avg*1e6
-let ivhv_ua = -ihv_avg*1e6
-let ivhv_parked_ua = -ihv_low*1e6
-let ivdd3_parked_ua = -i3_low*1e6
-echo "ivdd3_ua = $&ivdd3_ua"
-echo "ivhv_ua = $&ivhv_ua"
-echo "ivhv_parked_ua = $&ivhv_parked_ua"
-echo "ivdd3_parked_ua = $&ivdd3_parked_ua"
-
-* device stress: half the sum of |vds|, |vgs|, |vgd| is the largest of the three
-let st_top_qb = (abs(v(x1.qb)-v(x1.casc_qb)) + abs(v(x1.bias_qb)-v(x1.casc_qb)) + abs(v(x1.bias_qb)-v(x1.qb)))/2
-let st_top_q = (abs(v(x1.q)-v(x1.casc_q)) + abs(v(x1.bias_q)-v(x1.casc_q)) + abs(v(x1.bias_q)-v(x1.q)))/2
-let st_cas_qb = (abs(v(x1.casc_qb)-v(x1.foot_qb)) + abs(v(vdd3)-v(x1.foot_qb)) + abs(v(vdd3)-v(x1.casc_qb)))/2
-let st_cas_q = (abs(v(x1.casc_q)-v(x1.foot_q)) + abs(v(vdd3)-v(x1.foot_q)) + abs(v(vdd3)-v(x1.casc_q)))/2
-let st_in_qb = (abs(v(x1.foot_qb)) + abs(v(in)) + abs(v(in)-v(x1.foot_qb)))/2
-let st_in_q = (abs(v(x1.foot_q)) + abs(v(x1.inb)) + abs(v(x1.inb)-v(x1.foot_q)))/2
-let st_mp_qb = (abs(v(x1.qb)-v(vhv)) + abs(v(x1.q)-v(vhv)) + abs(v(x1.q)-v(x1.qb)))/2
-let st_mp_q = (abs(v(x1.q)-v(vhv)) + abs(v(x1.qb)-v(vhv)) + abs(v(x1.qb)-v(x1.q)))/2
-let st_mn_qb = (abs(v(x1.qb)-v(vdd3)) + abs(v(x1.q)-v(vdd3)) + abs(v(x1.q)-v(x1.qb)))/2
-let st_mn_q = (abs(v(x1.q)-v(vdd3)) + abs(v(x1.qb)-v(vdd3)) + abs(v(x1.qb)-v(x1.q)))/2
-let st_kick_qb = (abs(v(x1.qb)-v(vhv)) + abs(v(x1.kgate_qb)-v(vhv)) + abs(v(x1.kgate_qb)-v(x1.qb)))/2
-let st_kick_q = (abs(v(x1.q)-v(vhv)) + abs(v(x1.kgate_q)-v(vhv)) + abs(v(x1.kgate_q)-v(x1.q)))/2
-let st_p1 = (abs(v(x1.buf1)-v(vhv)) + abs(v(x1.q)-v(vhv)) + abs(v(x1.q)-v(x1.buf1)))/2
-let st_n1 = (abs(v(x1.buf1)-v(vdd3)) + abs(v(x1.q)-v(vdd3)) + abs(v(x1.q)-v(x1.buf1)))/2
-let st_p2 = (abs(v(x1.buf2)-v(vhv)) + abs(v(x1.buf1)-v(vhv)) + abs(v(x1.buf1)-v(x1.buf2)))/2
-let st_n2 = (abs(v(x1.buf2)-v(vdd3)) + abs(v(x1.buf1)-v(vdd3)) + abs(v(x1.buf1)-v(x1.buf2)))/2
-let st_p3 = (abs(v(gp)-v(vhv)) + abs(v(x1.buf2)-v(vhv)) + abs(v(x1.buf2)-v(gp)))/2
-let st_n3 = (abs(v(gp)-v(vdd3)) + abs(v(x1.buf2)-v(vdd3)) + abs(v(x1.buf2)-v(gp)))/2
-
-* peaks over the ramp and over the pulsing
-let hv_peak_v = 0
-let hv_peak_ramp_v = 0
-foreach dev top_qb top_q cas_qb cas_q in_qb in_q mp_qb mp_q mn_qb mn_q kick_qb kick_q p1 n1 p2 n2 p3 n3
-  meas tran pk_pulse max st_$dev from=2.4u to=9.6u
-  meas tran pk_ramp max st_$dev from=0 to=2.4u
-  if pk_pulse > hv_peak_v
-    let hv_peak_v = pk_pulse
-  end
-  if pk_ramp > hv_peak_ramp_v
-    let hv_peak_ramp_v = pk_ramp
-  end
-  echo peak_{$dev}_v = $&pk_pulse
+let gp_parked = -1
+meas tran gp_parked find v(gp) at=2.95u
+if gp_parked > 0
+  let ramp_gp_drop_mv = (vhv_v - gp_parked)*1e3
+  echo "ramp_gp_drop_mv = $&ramp_gp_drop_mv"
+else
+  echo "error: parked gp measure failed"
 end
-echo "hv_peak_v = $&hv_peak_v"
-echo "hv_peak_ramp_v = $&hv_peak_ramp_v"
 
-* floating-domain nodes above the vhv well
-let well_forward_v = -10
-foreach node x1.q x1.qb x1.buf1 x1.buf2 gp
-  let over = vecmax(v($node) - v(vhv))
-  if over > well_forward_v
-    let well_forward_v = over
-  end
+* the shifter's rail currents, pulsing over three periods and parked low
+let i3_avg = 1
+let ihv_avg = 1
+let i3_low = 1
+let ihv_low = 1
+meas tran i3_avg avg i(vm3) from=5.6u to=8u
+meas tran ihv_avg avg i(vmhv) from=5.6u to=8u
+meas tran i3_low avg i(vm3) from=2.5u to=2.99u
+meas tran ihv_low avg i(vmhv) from=2.5u to=2.99u
+if i3_avg < 1 & ihv_avg < 1 & i3_low < 1 & ihv_low < 1
+  let ivdd3_ua = i3_avg*1e6
+  let ivhv_ua = ihv_avg*1e6
+  let ivdd3_parked_ua = i3_low*1e6
+  let ivhv_parked_ua = ihv_low*1e6
+  echo "ivdd3_ua = $&ivdd3_ua"
+  echo "ivhv_ua = $&ivhv_ua"
+  echo "ivdd3_parked_ua = $&ivdd3_parked_ua"
+  echo "ivhv_parked_ua = $&ivhv_parked_ua"
+else
+  echo "error: rail current measures failed"
 end
-echo "well_forward_v = $&well_forward_v"
 .endc
 
 .end

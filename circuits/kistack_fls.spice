@@ -4,33 +4,36 @@
 * input complement
 xmn_inb inb in vss vss sg13_hv_nmos w=1u l=0.6u $ small load on pcmd, drives the q branch and the kick timing
 xmp_inb inb in vdd3 vdd3 sg13_hv_pmos w=2u l=0.5u $ twice the nmos for a balanced threshold
+xc_in in vss cap_cmim w=4.5u l=4.5u $ 30 fF, damps the kick that the pcmd gate's own devices put on in, small because it delays gp
 
 * kick timing
 xmn_dly1 dly1 inb vss vss sg13_hv_nmos w=0.5u l=0.6u $ minimum inverter, dly1 follows in
 xmp_dly1 dly1 inb vdd3 vdd3 sg13_hv_pmos w=1u l=0.5u $ minimum inverter
-xmn_dly2 dly2 dly1 vss vss sg13_hv_nmos w=0.5u l=1u $ long and loaded, sets the kick width
-xmp_dly2 dly2 dly1 vdd3 vdd3 sg13_hv_pmos w=1u l=1u $ long and loaded, sets the kick width
+xmn_dly2 dly2 dly1 vss vss sg13_hv_nmos w=0.5u l=0.6u $ short, so little channel charge reaches dly2 from the fast dly1 edge
+xmp_dly2 dly2 dly1 vdd3 vdd3 sg13_hv_pmos w=1u l=0.5u $ as xmn_dly2
 xmn_dly3 dly3 dly2 vss vss sg13_hv_nmos w=0.5u l=1u $ long and loaded, sets the kick width
 xmp_dly3 dly3 dly2 vdd3 vdd3 sg13_hv_pmos w=1u l=1u $ long and loaded, sets the kick width
-xmn_dly4 dly4 dly3 vss vss sg13_hv_nmos w=0.5u l=1u $ last stage, ends the kick after in rises
-xmp_dly4 dly4 dly3 vdd3 vdd3 sg13_hv_pmos w=1u l=1u $ last stage, ends the kick after in rises
-xc_dly2 dly2 vss cap_cmim w=4u l=4u $ 24 fF, about 1.3 ns of kick at tt
+xmn_dly4 dly4 dly3 vss vss sg13_hv_nmos w=0.5u l=0.6u $ last stage, ends the kick after in rises
+xmp_dly4 dly4 dly3 vdd3 vdd3 sg13_hv_pmos w=1u l=0.5u $ last stage, ends the kick after in rises
+xc_dly1 dly1 vss cap_cmim w=2.3u l=2.3u $ 8 fF, the minimum inverter's own channel charge from the fast inb edge stays under 50 mV
+xc_dly2 dly2 vss cap_cmim w=5.4u l=5.4u $ 44 fF, the faster stage keeps its share of the kick width
 xc_dly3 dly3 vss cap_cmim w=4u l=4u $ 24 fF, about 1.3 ns of kick at tt
+xc_dly4 dly4 vss cap_cmim w=3.7u l=3.7u $ 20 fF, holds dly4 when the nand's inner node jumps under its gate
 
 * kick pulses
 * Each nand output is low for three stages after its edge. The early input sits at the
-* bottom of the stack and has a narrow pmos, so its edge couples little into the kick
-* node before the pulse, which would lift the kick gate above vhv.
-xmn_kq1 kick_q dly4 kick_q_s vss sg13_hv_nmos w=2u l=0.6u $ fast fall into the 50 fF kick cap
-xmn_kq2 kick_q_s dly1 vss vss sg13_hv_nmos w=2u l=0.6u $ fast fall, starts after inb has switched the q branch off
+* top of the stack, so the inner node is already low when the late input turns on at
+* the other edge and no charge is shared with the output there.
+xmn_kq1 kick_q dly1 kick_q_s vss sg13_hv_nmos w=2u l=0.6u $ fast fall into the 50 fF kick cap
+xmn_kq2 kick_q_s dly4 vss vss sg13_hv_nmos w=2u l=0.6u $ fast fall, ends the kick after in rises
 xmp_kq1 kick_q dly4 vdd3 vdd3 sg13_hv_pmos w=0.5u l=1u $ slow return, so the kick gate does not push q above vhv
 xmp_kq2 kick_q dly1 vdd3 vdd3 sg13_hv_pmos w=0.3u l=0.5u $ holds only, narrow against coupling
-xmn_kqb1 kick_qb dly3 kick_qb_s vss sg13_hv_nmos w=2u l=0.6u $ fast fall into the 50 fF kick cap
-xmn_kqb2 kick_qb_s inb vss vss sg13_hv_nmos w=2u l=0.6u $ fast fall, starts after in has switched the qb branch off
+xmn_kqb1 kick_qb inb kick_qb_s vss sg13_hv_nmos w=2u l=0.6u $ fast fall into the 50 fF kick cap
+xmn_kqb2 kick_qb_s dly3 vss vss sg13_hv_nmos w=2u l=0.6u $ fast fall, ends the kick after in falls
 xmp_kqb1 kick_qb dly3 vdd3 vdd3 sg13_hv_pmos w=0.5u l=1u $ slow return, so the kick gate does not push qb above vhv
 xmp_kqb2 kick_qb inb vdd3 vdd3 sg13_hv_pmos w=0.3u l=0.5u $ holds only, narrow against coupling
-xc_kq_s kick_q_s vss cap_cmim w=7u l=7u $ 74 fF, holds the stack node against the charge of the early input as it turns off
-xc_kqb_s kick_qb_s vss cap_cmim w=7u l=7u $ as xc_kq_s
+xc_kq kick_q vss cap_cmim w=4.1u l=4.1u $ 25 fF, holds kick_q while vdd3 is below every threshold in the ramp
+xc_kqb kick_qb vss cap_cmim w=4.1u l=4.1u $ as xc_kq
 
 * level branch pulling qb, on while in is high
 xmn_in_qb foot_qb in vss vss sg13_hv_nmos w=0.35u l=1.2u $ sets the level current, 72 uA at tt, short enough that in does not lift foot
@@ -73,8 +76,8 @@ xr_kick_qb kgate_qb vhv vss rhigh w=0.5u l=33.2u b=5 $ as xr_kick_q
 * buffer
 xmp_buf1 buf1 q vhv vhv sg13_hv_pmos w=1u l=0.5u $ small load on the latch node
 xmn_buf1 buf1 q vdd3 vss sg13_hv_nmos w=0.6u l=0.6u $ small load on the latch node
-xmp_buf2 buf2 buf1 vhv vhv sg13_hv_pmos w=3u l=0.5u $ taper of three
-xmn_buf2 buf2 buf1 vdd3 vss sg13_hv_nmos w=2u l=0.6u $ taper of three
+xmp_buf2 buf2 buf1 vhv vhv sg13_hv_pmos w=1u l=0.5u $ slow rise, so the channel charge of the last pmos does not lift gp above vhv
+xmn_buf2 buf2 buf1 vdd3 vss sg13_hv_nmos w=3u l=0.6u $ fast fall, gp's rise ends mp1's current ahead of the nmos stack
 xmp_buf3 gp buf2 vhv vhv sg13_hv_pmos w=10u l=0.5u ng=2 $ mp1 gate and wire, about 0.2 pF, in 0.5 ns at tt
 xmn_buf3 gp buf2 vdd3 vss sg13_hv_nmos w=7u l=0.6u ng=2 $ body effect from vdd3, sized to match the pmos edge
 

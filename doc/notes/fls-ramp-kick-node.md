@@ -1,0 +1,7 @@
+# FLS: kick node lifted above VDD3 in the rail ramp
+
+Symptom. In the ramp bench at ss_cold (signoff sim signoff/kistack.toml ramp --corner ss_cold, schematic) the drain of the kick NAND's PMOS on kick_q was forward-biased by 0.317 V at 244 ns, against the 0.3 V limit of junction_ramp. The other corners stayed under it.
+
+Cause. The kick gate follows VHV through its 0.6 MOhm restore resistor and couples the ramp through the 50 fF kick capacitor into kick_q. At 244 ns VDD3 is about 0.45 V, below every threshold, so no device holds kick_q and it rises with the ramp above the VDD3 well of the NAND PMOS.
+
+Fix. A 25 fF MIM capacitor was added from kick_q and from kick_qb to VSS. It divides the coupled ramp without touching the kick gates, where added capacitance would divide the kick itself, and it keeps the NAND PMOS in the low-domain well. The FLS's worst junction in the same run fell to 0.088 V (xmp_kqb1 at 324.57 ns), and junction_ramp at ss_cold now reads 0.123 V, set by the driver's xmp_pb.
