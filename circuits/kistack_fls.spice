@@ -27,21 +27,21 @@ xc_dly4 dly4 vss cap_cmim w=3.7u l=3.7u $ 20 fF, holds dly4 when the nand's inne
 xmn_kq1 kick_q dly1 kick_q_s vss sg13_hv_nmos w=2u l=0.6u $ fast fall into the 50 fF kick cap
 xmn_kq2 kick_q_s dly4 vss vss sg13_hv_nmos w=2u l=0.6u $ fast fall, ends the kick after in rises
 xmp_kq1 kick_q dly4 vdd3 vdd3 sg13_hv_pmos w=0.5u l=1u $ slow return, so the kick gate does not push q above vhv
-xmp_kq2 kick_q dly1 vdd3 vdd3 sg13_hv_pmos w=0.3u l=0.5u $ holds only, narrow against coupling
+xmp_kq2 kick_q dly1 vdd3 vdd3 sg13_hv_pmos w=0.5u l=0.5u $ holds only, narrow against coupling, the narrowest whose generated layout meets the metal rules
 xmn_kqb1 kick_qb inb kick_qb_s vss sg13_hv_nmos w=2u l=0.6u $ fast fall into the 50 fF kick cap
 xmn_kqb2 kick_qb_s dly3 vss vss sg13_hv_nmos w=2u l=0.6u $ fast fall, ends the kick after in falls
 xmp_kqb1 kick_qb dly3 vdd3 vdd3 sg13_hv_pmos w=0.5u l=1u $ slow return, so the kick gate does not push qb above vhv
-xmp_kqb2 kick_qb inb vdd3 vdd3 sg13_hv_pmos w=0.3u l=0.5u $ holds only, narrow against coupling
+xmp_kqb2 kick_qb inb vdd3 vdd3 sg13_hv_pmos w=0.5u l=0.5u $ as xmp_kq2
 xc_kq kick_q vss cap_cmim w=4.1u l=4.1u $ 25 fF, holds kick_q while vdd3 is below every threshold in the ramp
 xc_kqb kick_qb vss cap_cmim w=4.1u l=4.1u $ as xc_kq
 
 * level branch pulling qb, on while in is high
-xmn_in_qb foot_qb in vss vss sg13_hv_nmos w=0.35u l=1.2u $ sets the level current, 72 uA at tt, short enough that in does not lift foot
+xmn_in_qb foot_qb in vss vss sg13_hv_nmos w=0.5u l=1.7u $ sets the level current, 72 uA at tt; the narrowest width whose generated layout meets the metal rules
 xmn_cas_qb casc_qb vdd3 foot_qb vss sg13_hv_nmos w=1u l=0.6u $ stronger than the input, so casc follows foot down at the edge
 xmn_top_qb qb bias_qb casc_qb vss sg13_hv_nmos w=2u l=0.6u $ wide, follows its gate and holds casc near 3 v as qb starts to fall
 
 * level branch pulling q, on while in is low
-xmn_in_q foot_q inb vss vss sg13_hv_nmos w=0.35u l=1.2u $ as xmn_in_qb
+xmn_in_q foot_q inb vss vss sg13_hv_nmos w=0.5u l=1.7u $ as xmn_in_qb
 xmn_cas_q casc_q vdd3 foot_q vss sg13_hv_nmos w=1u l=0.6u $ as xmn_cas_qb
 xmn_top_q q bias_q casc_q vss sg13_hv_nmos w=2u l=0.6u $ as xmn_top_qb
 

@@ -1,0 +1,321 @@
+# kistack_fls from the kit's device generators
+#
+# Two device rows face one routing channel of horizontal Metal4 tracks, one
+# track a net. The lower row (NMOS) comes up on Metal3, the upper row (PMOS,
+# rhigh dividers, MIM capacitors) comes down on Metal5, so the two never
+# cross. Each q-side device mirrors its qb-side twin about x = 0.
+
+units microns
+drc off
+load kistack_fls
+box values 0 0 0 0
+
+set gap 2.5
+set pitch 0.9
+set rail_width 1.2
+
+# channel tracks, bottom to top
+set tracks {vss in inb dly1 dly2 dly3 dly4 kick_q_s kick_qb_s kick_q kick_qb
+    foot_q foot_qb casc_q casc_qb vdd3 bias_q bias_qb q qb kgate_q kgate_qb
+    buf1 buf2 gp vhv}
+set y 0.0
+foreach net $tracks {
+    if {$net in {vss vdd3 vhv}} {
+        set y [expr {$y + $rail_width / 2}]
+        set track_y($net) $y
+        set track_w($net) $rail_width
+        set y [expr {$y + $rail_width / 2 + $pitch - 0.4}]
+    } else {
+        set track_y($net) $y
+        set track_w($net) 0.4
+        set y [expr {$y + $pitch}]
+    }
+}
+set channel_top [expr {$y + 0.5}]
+set row_a_top -1.5
+set row_b_bottom [expr {$channel_top + 1.5}]
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# a via cut with vertical pads of the metals it joins, or of the given ones
+# where a track is the other metal
+proc via {cut x y {metals ""}} {
+    array set pads {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
+        via4 {metal4 metal5}}
+    if {$metals eq ""} {
+        set metals $pads($cut)
+    }
+    foreach metal $metals {
+        if {$metal eq "metal1"} {
+            rect $metal [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+        } else {
+            rect $metal [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
+        }
+    }
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc label_point {inst name} {
+    box values 0 0 0 0
+    findlabel $inst/$name
+    set found [box values]
+    if {$found eq "0 0 0 0"} {
+        error "no label $name in $inst"
+    }
+    return [lrange $found 0 1]
+}
+
+# every vertical that lands on a track widens that track's span
+proc land {net x} {
+    global span
+    if {[info exists span($net)]} {
+        lassign $span($net) low high
+        set span($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set span($net) [list $x $x]
+    }
+}
+
+# lower row: Metal3 up from the device's own Metal2 to the net's track
+proc up {net x y} {
+    global track_y
+    via via2 $x $y metal3
+    rect metal3 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$track_y($net) + 0.4}]
+    via via3 $x $track_y($net) metal3
+    land $net $x
+}
+
+# upper row: Metal5 down from the device's own Metal2 to the net's track
+proc down {net x y} {
+    global track_y
+    via via2 $x $y metal3
+    via via3 $x $y
+    via via4 $x $y
+    rect metal5 [expr {$x - 0.1}] [expr {$y + 0.4}] [expr {$x + 0.1}] [expr {$track_y($net) - 0.4}]
+    via via4 $x $track_y($net) metal5
+    land $net $x
+}
+
+# place a generator cell with its outline against the channel, starting at x
+# and growing left (side -1) or right (side 1); the qb side is mirrored
+proc place {inst row x side gen args} {
+    global row_a_top row_b_bottom gap
+    box values 0 0 0 0
+    magic::gencell $gen $inst {*}$args
+    select cell $inst
+    if {$side < 0} {
+        sideways
+    }
+    lassign [box values] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set left [expr {$side > 0 ? $x : $x - $width}]
+    set bottom [expr {$row eq "a" ? $row_a_top - ($y2 - $y1) : $row_b_bottom}]
+    move to $left $bottom
+    select clear
+    return [expr {$side > 0 ? $x + $width + $gap : $x - $width - $gap}]
+}
+
+# guard ring of a placed cell: its centre line runs the label B's depth
+# inside the outline
+proc ring {inst} {
+    select cell $inst
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    lassign [label_point $inst B] bx by
+    set margin [expr {$by - $y1}]
+    return [list [expr {$x1 + $margin}] [expr {$y1 + $margin}] \
+        [expr {$x2 - $margin}] [expr {$y2 - $margin}]]
+}
+
+# terminals of a transistor: {label net ...}; gates get a Metal2 landing
+# above their contact, clear of the source and drain strips, and the spare
+# gate contacts below get a Metal2 tail for its minimum area. The generator
+# labels only the first drain of two fingers, so D2 is found from D0 and S1.
+proc wire_mos {inst row w terminals body} {
+    set centre [lindex [label_point $inst [expr {[string match *D0* $terminals] ? "D0" : "D"}]] 1]
+    set gate [lindex [label_point $inst [expr {[string match *G0* $terminals] ? "G0" : "G"}]] 0]
+    foreach {name net} $terminals {
+        if {$name eq "D2"} {
+            lassign [label_point $inst D0] x0 y
+            lassign [label_point $inst S1] x1 y
+            set x [expr {2 * $x1 - $x0}]
+        } else {
+            lassign [label_point $inst $name] x y
+        }
+        # a short source or drain strip is widened outwards to the minimum area
+        if {[string index $name 0] in {D S} && $w < 0.72} {
+            set out [expr {$x < $gate ? -1 : 1}]
+            rect metal2 [expr {$x + $out * 0.2}] [expr {$y - 0.25}] [expr {$x - $out * 0.1}] [expr {$y + 0.25}]
+        }
+        if {[string index $name 0] eq "G"} {
+            set spare [expr {2 * $centre - $y}]
+            rect metal2 [expr {$x - 0.14}] [expr {$spare - 0.5}] [expr {$x + 0.14}] [expr {$spare + 0.1}]
+            rect metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.7}]
+            set y [expr {$y + 0.3}]
+        }
+        if {$row eq "a"} { up $net $x $y } else { down $net $x $y }
+    }
+    lassign [ring $inst] x1 y1 x2 y2
+    tap $row $body $x1 $centre
+}
+
+# a guard ring tapped on its left side, brought out to the left on Metal2
+proc tap {row net x y} {
+    via via1 $x $y metal1
+    rect metal2 [expr {$x - 0.55}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    if {$row eq "a"} { up $net [expr {$x - 0.35}] $y } else { down $net [expr {$x - 0.35}] $y }
+}
+
+proc nmos {inst x side w l terminals {nf 1}} {
+    set next [place $inst a $x $side sg13g2::sg13_hv_nmos w $w l $l nf $nf m 1 \
+        guard 1 topc 1 botc 1 doports 1]
+    wire_mos $inst a $w $terminals vss
+    return $next
+}
+
+proc pmos {inst x side w l terminals well {nf 1}} {
+    set next [place $inst b $x $side sg13g2::sg13_hv_pmos w $w l $l nf $nf m 1 \
+        guard 1 topc 1 botc 1 doports 1]
+    wire_mos $inst b $w $terminals $well
+    return $next
+}
+
+# rhigh arm of equal 33.2 um unit segments in one orientation, joined in
+# series by Metal2 at alternate ends, so both ends come out at the bottom.
+# The segments stand 1.4 um apart, so the EXTBlock that each one gets
+# keeps its spacing to the next.
+proc rhigh {inst x side segments end1 end2} {
+    global gap
+    for {set i 0} {$i < $segments} {incr i} {
+        place ${inst}_$i b $x $side sg13g2::rhigh w 0.5 l 33.2 nx 1 m 1 bar 0 guard 0 doports 1
+        set x [expr {$x + $side * 1.4}]
+    }
+    for {set i 0} {$i < $segments - 1} {incr i} {
+        set end [expr {$i % 2 ? "R2" : "R1"}]
+        lassign [label_point ${inst}_$i $end] xa ya
+        lassign [label_point ${inst}_[expr {$i + 1}] $end] xb yb
+        rect metal2 $xa [expr {$ya - 0.14}] $xb [expr {$ya + 0.14}]
+    }
+    foreach {end net} [list 0 $end1 [expr {$segments - 1}] $end2] {
+        lassign [label_point ${inst}_$end R2] x y
+        rect metal2 [expr {$x - 0.18}] [expr {$y - 0.6}] [expr {$x + 0.18}] [expr {$y + 0.14}]
+        down $net $x $y
+    }
+    return [expr {$x + $side * $gap}]
+}
+
+# MIM capacitor: the bottom plate runs down on Metal5, the top plate leaves
+# sideways on TopMetal1 to a TopVia1 well clear of the plate
+proc mim {inst x side size top bottom} {
+    global row_b_bottom track_y
+    set x [expr {$x + $side * 3.2}]
+    set next [place $inst b $x $side sg13g2::cap_cmim w $size l $size doports 1]
+    select cell $inst
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set xc [expr {($x1 + $x2) / 2}]
+    rect metal5 [expr {$xc - 0.5}] $y1 [expr {$xc + 0.5}] [expr {$track_y($bottom) - 0.4}]
+    via via4 $xc $track_y($bottom) metal5
+    land $bottom $xc
+
+    set yc [expr {($y1 + $y2) / 2}]
+    set xv [expr {$side > 0 ? $x1 - 2.5 : $x2 + 2.5}]
+    rect metal6 $xv [expr {$yc - 0.9}] $xc [expr {$yc + 0.9}]
+    rect metal6 [expr {$xv - 0.9}] [expr {$yc - 0.9}] [expr {$xv + 0.9}] [expr {$yc + 0.9}]
+    rect metal5 [expr {$xv - 0.6}] [expr {$yc - 0.6}] [expr {$xv + 0.6}] [expr {$yc + 0.6}]
+    rect via5 [expr {$xv - 0.31}] [expr {$yc - 0.31}] [expr {$xv + 0.31}] [expr {$yc + 0.31}]
+    rect metal5 [expr {$xv - 0.1}] $yc [expr {$xv + 0.1}] [expr {$track_y($top) - 0.4}]
+    via via4 $xv $track_y($top) metal5
+    land $top $xv
+    return $next
+}
+
+# lower row, nmos, from the centre outwards
+set x -1.5
+set x [nmos xmn_clamp_q $x -1 3 0.6 {D q G qb S vdd3}]
+set x [nmos xmn_top_q $x -1 2 0.6 {D q G bias_q S casc_q}]
+set x [nmos xmn_cas_q $x -1 1 0.6 {D casc_q G vdd3 S foot_q}]
+set x [nmos xmn_in_q $x -1 0.5 1.7 {D foot_q G inb S vss}]
+set x [nmos xmn_kq1 $x -1 2 0.6 {D kick_q G dly1 S kick_q_s}]
+set x [nmos xmn_kq2 $x -1 2 0.6 {D kick_q_s G dly4 S vss}]
+set x [nmos xmn_dly4 $x -1 0.5 0.6 {D dly4 G dly3 S vss}]
+set x [nmos xmn_dly3 $x -1 0.5 1 {D dly3 G dly2 S vss}]
+set x [nmos xmn_dly2 $x -1 0.5 0.6 {D dly2 G dly1 S vss}]
+set x [nmos xmn_dly1 $x -1 0.5 0.6 {D dly1 G inb S vss}]
+set x [nmos xmn_inb $x -1 1 0.6 {D inb G in S vss}]
+
+set x 1.5
+set x [nmos xmn_clamp_qb $x 1 3 0.6 {D qb G q S vdd3}]
+set x [nmos xmn_top_qb $x 1 2 0.6 {D qb G bias_qb S casc_qb}]
+set x [nmos xmn_cas_qb $x 1 1 0.6 {D casc_qb G vdd3 S foot_qb}]
+set x [nmos xmn_in_qb $x 1 0.5 1.7 {D foot_qb G in S vss}]
+set x [nmos xmn_kqb1 $x 1 2 0.6 {D kick_qb G inb S kick_qb_s}]
+set x [nmos xmn_kqb2 $x 1 2 0.6 {D kick_qb_s G dly3 S vss}]
+set x [nmos xmn_buf1 $x 1 0.6 0.6 {D buf1 G q S vdd3}]
+set x [nmos xmn_buf2 $x 1 3 0.6 {D buf2 G buf1 S vdd3}]
+set x [nmos xmn_buf3 $x 1 3.5 0.6 {D0 gp G0 buf2 S1 vdd3 G1 buf2 D2 gp} 2]
+
+# upper row, pmos, dividers and capacitors, from the centre outwards
+set x -1.5
+set x [pmos xmp_q $x -1 0.5 1 {D q G qb S vhv} vhv]
+set x [pmos xmp_kick_q $x -1 4 0.5 {D q G kgate_q S vhv} vhv]
+set x [pmos xmp_kq2 $x -1 0.5 0.5 {D kick_q G dly1 S vdd3} vdd3]
+set x [pmos xmp_kq1 $x -1 0.5 1 {D kick_q G dly4 S vdd3} vdd3]
+set x [pmos xmp_dly4 $x -1 1 0.5 {D dly4 G dly3 S vdd3} vdd3]
+set x [pmos xmp_dly3 $x -1 1 1 {D dly3 G dly2 S vdd3} vdd3]
+set x [pmos xmp_dly2 $x -1 1 0.5 {D dly2 G dly1 S vdd3} vdd3]
+set x [pmos xmp_dly1 $x -1 1 0.5 {D dly1 G inb S vdd3} vdd3]
+set x [pmos xmp_inb $x -1 2 0.5 {D inb G in S vdd3} vdd3]
+set x [mim xc_in $x -1 4.5 in vss]
+set x [mim xc_dly1 $x -1 2.3 dly1 vss]
+set x [mim xc_dly2 $x -1 5.4 dly2 vss]
+set x [mim xc_dly3 $x -1 4 dly3 vss]
+set x [mim xc_dly4 $x -1 3.7 dly4 vss]
+set x [mim xc_kq $x -1 4.1 kick_q vss]
+set x [mim xc_kick_q $x -1 5.77 kick_q kgate_q]
+set x [rhigh xr_kick_q $x -1 6 kgate_q vhv]
+set x [mim xc_up_q $x -1 5.48 q bias_q]
+set x [rhigh xr_up_q $x -1 8 q bias_q]
+set x [rhigh xr_dn_q $x -1 12 bias_q vdd3]
+
+set x 1.5
+set x [pmos xmp_qb $x 1 0.5 1 {D qb G q S vhv} vhv]
+set x [pmos xmp_kick_qb $x 1 4 0.5 {D qb G kgate_qb S vhv} vhv]
+set x [pmos xmp_kqb2 $x 1 0.5 0.5 {D kick_qb G inb S vdd3} vdd3]
+set x [pmos xmp_kqb1 $x 1 0.5 1 {D kick_qb G dly3 S vdd3} vdd3]
+set x [pmos xmp_buf1 $x 1 1 0.5 {D buf1 G q S vhv} vhv]
+set x [pmos xmp_buf2 $x 1 1 0.5 {D buf2 G buf1 S vhv} vhv]
+set x [pmos xmp_buf3 $x 1 5 0.5 {D0 gp G0 buf2 S1 vhv G1 buf2 D2 gp} vhv 2]
+set x [mim xc_kqb $x 1 4.1 kick_qb vss]
+set x [mim xc_kick_qb $x 1 5.77 kick_qb kgate_qb]
+set x [rhigh xr_kick_qb $x 1 6 kgate_qb vhv]
+set x [mim xc_up_qb $x 1 5.48 qb bias_qb]
+set x [rhigh xr_up_qb $x 1 8 qb bias_qb]
+set x [rhigh xr_dn_qb $x 1 12 bias_qb vdd3]
+
+# tracks, each as long as the verticals that land on it
+foreach net $tracks {
+    lassign $span($net) x1 x2
+    set half [expr {$track_w($net) / 2}]
+    rect metal4 [expr {$x1 - 0.3}] [expr {$track_y($net) - $half}] \
+        [expr {$x2 + 0.3}] [expr {$track_y($net) + $half}]
+}
+
+# ports, labelled on their tracks
+set order 1
+foreach net {in gp vhv vdd3 vss} {
+    set x [lindex $span($net) 0]
+    box values [expr {$x - 0.3}] [expr {$track_y($net) - 0.2}] [expr {$x + 0.3}] [expr {$track_y($net) + 0.2}]
+    label $net c metal4
+    port make $order
+    incr order
+}
+
+select top cell
+puts "kistack_fls: [box values]"
+gds write build/gds/kistack_fls.gds
+quit -noprompt
