@@ -10,21 +10,22 @@ drc off
 load kistack_fls
 box values 0 0 0 0
 
-set gap 2.5
-set pitch 0.9
+set gap 1.8
+set pitch 0.65
 set rail_width 1.2
 
-# channel tracks, bottom to top
-set tracks {vss in inb dly1 dly2 dly3 dly4 kick_q_s kick_qb_s kick_q kick_qb
-    foot_q foot_qb casc_q casc_qb vdd3 bias_q bias_qb q qb kgate_q kgate_qb
-    buf1 buf2 gp vhv}
+# channel tracks, bottom to top; each q-side net and its qb twin stand at
+# the same distance from VDD3, with mirrored neighbours
+set tracks {vss in inb dly1 dly2 dly3 dly4 kick_q_s kick_qb_s buf1 buf2 gp
+    kick_q kgate_q foot_q casc_q q bias_q vdd3 bias_qb qb casc_qb foot_qb
+    kgate_qb kick_qb vhv}
 set y 0.0
 foreach net $tracks {
     if {$net in {vss vdd3 vhv}} {
         set y [expr {$y + $rail_width / 2}]
         set track_y($net) $y
         set track_w($net) $rail_width
-        set y [expr {$y + $rail_width / 2 + $pitch - 0.4}]
+        set y [expr {$y + $rail_width / 2 + $pitch - 0.2}]
     } else {
         set track_y($net) $y
         set track_w($net) 0.4
@@ -170,18 +171,43 @@ proc tap {row net x y} {
     if {$row eq "a"} { up $net [expr {$x - 0.35}] $y } else { down $net [expr {$x - 0.35}] $y }
 }
 
-proc nmos {inst x side w l terminals {nf 1}} {
+proc nmos {inst x side w l terminals {nf 1} {wire 1}} {
     set next [place $inst a $x $side sg13g2::sg13_hv_nmos w $w l $l nf $nf m 1 \
         guard 1 topc 1 botc 1 doports 1]
-    wire_mos $inst a $w $terminals vss
+    if {$wire} { wire_mos $inst a $w $terminals vss }
     return $next
 }
 
-proc pmos {inst x side w l terminals well {nf 1}} {
+proc pmos {inst x side w l terminals well {nf 1} {wire 1}} {
     set next [place $inst b $x $side sg13g2::sg13_hv_pmos w $w l $l nf $nf m 1 \
         guard 1 topc 1 botc 1 doports 1]
-    wire_mos $inst b $w $terminals $well
+    if {$wire} { wire_mos $inst b $w $terminals $well }
     return $next
+}
+
+# a row's shared gates, centred on x = 0 before they are wired; returns the
+# x of the group's two edges
+proc centre {row devices} {
+    global gap
+    set x 0
+    foreach device $devices {
+        lassign $device inst w l terminals body nf
+        if {$row eq "a"} {
+            set x [nmos $inst $x 1 $w $l $terminals $nf 0]
+        } else {
+            set x [pmos $inst $x 1 $w $l $terminals $body $nf 0]
+        }
+    }
+    set half [expr {($x - $gap) / 2}]
+    foreach device $devices {
+        lassign $device inst w l terminals body nf
+        select cell $inst
+        lassign [box values] x1 y1
+        move to [expr {$x1 - $half}] $y1
+        select clear
+        wire_mos $inst $row $w $terminals $body
+    }
+    return [list [expr {-$half}] $half]
 }
 
 # rhigh arm of equal 33.2 um unit segments in one orientation, joined in
@@ -208,11 +234,12 @@ proc rhigh {inst x side segments end1 end2} {
     return [expr {$x + $side * $gap}]
 }
 
-# MIM capacitor: the bottom plate runs down on Metal5, the top plate leaves
-# sideways on TopMetal1 to a TopVia1 well clear of the plate
+# MIM capacitor: the bottom plate runs down on Metal5 under its centre, the
+# top plate leaves upwards on TopMetal1 and comes down to a TopVia1 in a lane
+# beside the capacitor, on the side of the previous cell
 proc mim {inst x side size top bottom} {
-    global row_b_bottom track_y
-    set x [expr {$x + $side * 3.2}]
+    global track_y
+    set x [expr {$x + $side * 1.8}]
     set next [place $inst b $x $side sg13g2::cap_cmim w $size l $size doports 1]
     select cell $inst
     lassign [box values] x1 y1 x2 y2
@@ -222,80 +249,123 @@ proc mim {inst x side size top bottom} {
     via via4 $xc $track_y($bottom) metal5
     land $bottom $xc
 
-    set yc [expr {($y1 + $y2) / 2}]
-    set xv [expr {$side > 0 ? $x1 - 2.5 : $x2 + 2.5}]
-    rect metal6 $xv [expr {$yc - 0.9}] $xc [expr {$yc + 0.9}]
-    rect metal6 [expr {$xv - 0.9}] [expr {$yc - 0.9}] [expr {$xv + 0.9}] [expr {$yc + 0.9}]
-    rect metal5 [expr {$xv - 0.6}] [expr {$yc - 0.6}] [expr {$xv + 0.6}] [expr {$yc + 0.6}]
-    rect via5 [expr {$xv - 0.31}] [expr {$yc - 0.31}] [expr {$xv + 0.31}] [expr {$yc + 0.31}]
-    rect metal5 [expr {$xv - 0.1}] $yc [expr {$xv + 0.1}] [expr {$track_y($top) - 0.4}]
+    set xv [expr {$side > 0 ? $x1 - 1.2 : $x2 + 1.2}]
+    set yv [expr {$y2 + 2.0}]
+    rect metal6 [expr {$xc - 0.9}] [expr {($y1 + $y2) / 2}] [expr {$xc + 0.9}] [expr {$yv + 0.9}]
+    rect metal6 $xv [expr {$yv - 0.9}] $xc [expr {$yv + 0.9}]
+    rect metal6 [expr {$xv - 0.9}] [expr {$yv - 0.9}] [expr {$xv + 0.9}] [expr {$yv + 0.9}]
+    rect metal5 [expr {$xv - 0.6}] [expr {$yv - 0.6}] [expr {$xv + 0.6}] [expr {$yv + 0.6}]
+    rect via5 [expr {$xv - 0.31}] [expr {$yv - 0.31}] [expr {$xv + 0.31}] [expr {$yv + 0.31}]
+    rect metal5 [expr {$xv - 0.1}] $yv [expr {$xv + 0.1}] [expr {$track_y($top) - 0.4}]
     via via4 $xv $track_y($top) metal5
     land $top $xv
     return $next
 }
 
-# lower row, nmos, from the centre outwards
-set x -1.5
-set x [nmos xmn_clamp_q $x -1 3 0.6 {D q G qb S vdd3}]
-set x [nmos xmn_top_q $x -1 2 0.6 {D q G bias_q S casc_q}]
-set x [nmos xmn_cas_q $x -1 1 0.6 {D casc_q G vdd3 S foot_q}]
-set x [nmos xmn_in_q $x -1 0.5 1.7 {D foot_q G inb S vss}]
-set x [nmos xmn_kq1 $x -1 2 0.6 {D kick_q G dly1 S kick_q_s}]
-set x [nmos xmn_kq2 $x -1 2 0.6 {D kick_q_s G dly4 S vss}]
-set x [nmos xmn_dly4 $x -1 0.5 0.6 {D dly4 G dly3 S vss}]
-set x [nmos xmn_dly3 $x -1 0.5 1 {D dly3 G dly2 S vss}]
-set x [nmos xmn_dly2 $x -1 0.5 0.6 {D dly2 G dly1 S vss}]
-set x [nmos xmn_dly1 $x -1 0.5 0.6 {D dly1 G inb S vss}]
-set x [nmos xmn_inb $x -1 1 0.6 {D inb G in S vss}]
+# MIM capacitor in the lower row, the mirror image of the above: both plates
+# rise to their tracks on Metal3, through Via4 and Via3
+proc mim_low {inst x side size top bottom} {
+    global track_y
+    set x [expr {$x + $side * 1.8}]
+    set next [place $inst a $x $side sg13g2::cap_cmim w $size l $size doports 1]
+    select cell $inst
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set xc [expr {($x1 + $x2) / 2}]
+    rect metal5 [expr {$xc - 0.5}] [expr {$y2 - 0.1}] [expr {$xc + 0.5}] [expr {$y2 + 1.0}]
+    rise $bottom $xc [expr {$y2 + 0.5}]
 
-set x 1.5
+    set xv [expr {$side > 0 ? $x1 - 1.2 : $x2 + 1.2}]
+    set yv [expr {$y1 - 2.0}]
+    rect metal6 [expr {$xc - 0.9}] [expr {$yv - 0.9}] [expr {$xc + 0.9}] [expr {($y1 + $y2) / 2}]
+    rect metal6 $xv [expr {$yv - 0.9}] $xc [expr {$yv + 0.9}]
+    rect metal6 [expr {$xv - 0.9}] [expr {$yv - 0.9}] [expr {$xv + 0.9}] [expr {$yv + 0.9}]
+    rect metal5 [expr {$xv - 0.6}] [expr {$yv - 0.6}] [expr {$xv + 0.6}] [expr {$yv + 1.6}]
+    rect via5 [expr {$xv - 0.31}] [expr {$yv - 0.31}] [expr {$xv + 0.31}] [expr {$yv + 0.31}]
+    rise $top $xv [expr {$yv + 1.1}]
+    return $next
+}
+
+# from Metal5 down to Metal3, then up to the track
+proc rise {net x y} {
+    global track_y
+    via via4 $x $y
+    via via3 $x $y
+    rect metal3 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$track_y($net) + 0.4}]
+    via via3 $x $track_y($net) metal3
+    land $net $x
+}
+
+# lower row: input, delay line and buffer on the centre line, each latch
+# half mirrored about it, with its low-domain capacitors at the ends
+lassign [centre a {
+    {xmn_inb 1 0.6 {D inb G in S vss} vss 1}
+    {xmn_dly1 0.5 0.6 {D dly1 G inb S vss} vss 1}
+    {xmn_dly2 0.5 0.6 {D dly2 G dly1 S vss} vss 1}
+    {xmn_dly3 0.5 1 {D dly3 G dly2 S vss} vss 1}
+    {xmn_dly4 0.5 0.6 {D dly4 G dly3 S vss} vss 1}
+    {xmn_buf1 0.6 0.6 {D buf1 G q S vdd3} vss 1}
+    {xmn_buf2 3 0.6 {D buf2 G buf1 S vdd3} vss 1}
+    {xmn_buf3 3.5 0.6 {D0 gp G0 buf2 S1 vdd3 G1 buf2 D2 gp} vss 2}
+}] left right
+
+set x [expr {$right + $gap}]
 set x [nmos xmn_clamp_qb $x 1 3 0.6 {D qb G q S vdd3}]
 set x [nmos xmn_top_qb $x 1 2 0.6 {D qb G bias_qb S casc_qb}]
 set x [nmos xmn_cas_qb $x 1 1 0.6 {D casc_qb G vdd3 S foot_qb}]
 set x [nmos xmn_in_qb $x 1 0.5 1.7 {D foot_qb G in S vss}]
 set x [nmos xmn_kqb1 $x 1 2 0.6 {D kick_qb G inb S kick_qb_s}]
 set x [nmos xmn_kqb2 $x 1 2 0.6 {D kick_qb_s G dly3 S vss}]
-set x [nmos xmn_buf1 $x 1 0.6 0.6 {D buf1 G q S vdd3}]
-set x [nmos xmn_buf2 $x 1 3 0.6 {D buf2 G buf1 S vdd3}]
-set x [nmos xmn_buf3 $x 1 3.5 0.6 {D0 gp G0 buf2 S1 vdd3 G1 buf2 D2 gp} 2]
+set x [mim_low xc_kqb $x 1 4.1 kick_qb vss]
+set x [mim_low xc_dly3 $x 1 4 dly3 vss]
+set x [mim_low xc_dly4 $x 1 3.7 dly4 vss]
 
-# upper row, pmos, dividers and capacitors, from the centre outwards
-set x -1.5
-set x [pmos xmp_q $x -1 0.5 1 {D q G qb S vhv} vhv]
-set x [pmos xmp_kick_q $x -1 4 0.5 {D q G kgate_q S vhv} vhv]
-set x [pmos xmp_kq2 $x -1 0.5 0.5 {D kick_q G dly1 S vdd3} vdd3]
-set x [pmos xmp_kq1 $x -1 0.5 1 {D kick_q G dly4 S vdd3} vdd3]
-set x [pmos xmp_dly4 $x -1 1 0.5 {D dly4 G dly3 S vdd3} vdd3]
-set x [pmos xmp_dly3 $x -1 1 1 {D dly3 G dly2 S vdd3} vdd3]
-set x [pmos xmp_dly2 $x -1 1 0.5 {D dly2 G dly1 S vdd3} vdd3]
-set x [pmos xmp_dly1 $x -1 1 0.5 {D dly1 G inb S vdd3} vdd3]
-set x [pmos xmp_inb $x -1 2 0.5 {D inb G in S vdd3} vdd3]
-set x [mim xc_in $x -1 4.5 in vss]
-set x [mim xc_dly1 $x -1 2.3 dly1 vss]
-set x [mim xc_dly2 $x -1 5.4 dly2 vss]
-set x [mim xc_dly3 $x -1 4 dly3 vss]
-set x [mim xc_dly4 $x -1 3.7 dly4 vss]
-set x [mim xc_kq $x -1 4.1 kick_q vss]
-set x [mim xc_kick_q $x -1 5.77 kick_q kgate_q]
-set x [rhigh xr_kick_q $x -1 6 kgate_q vhv]
-set x [mim xc_up_q $x -1 5.48 q bias_q]
-set x [rhigh xr_up_q $x -1 8 q bias_q]
-set x [rhigh xr_dn_q $x -1 12 bias_q vdd3]
+set x [expr {$left - $gap}]
+set x [nmos xmn_clamp_q $x -1 3 0.6 {D q G qb S vdd3}]
+set x [nmos xmn_top_q $x -1 2 0.6 {D q G bias_q S casc_q}]
+set x [nmos xmn_cas_q $x -1 1 0.6 {D casc_q G vdd3 S foot_q}]
+set x [nmos xmn_in_q $x -1 0.5 1.7 {D foot_q G inb S vss}]
+set x [nmos xmn_kq1 $x -1 2 0.6 {D kick_q G dly1 S kick_q_s}]
+set x [nmos xmn_kq2 $x -1 2 0.6 {D kick_q_s G dly4 S vss}]
+set x [mim_low xc_kq $x -1 4.1 kick_q vss]
+set x [mim_low xc_dly2 $x -1 5.4 dly2 vss]
+set x [mim_low xc_dly1 $x -1 2.3 dly1 vss]
+set x [mim_low xc_in $x -1 4.5 in vss]
 
-set x 1.5
+# upper row: the same on the centre line, then each half's latch, kick
+# path and divider
+lassign [centre b {
+    {xmp_inb 2 0.5 {D inb G in S vdd3} vdd3 1}
+    {xmp_dly1 1 0.5 {D dly1 G inb S vdd3} vdd3 1}
+    {xmp_dly2 1 0.5 {D dly2 G dly1 S vdd3} vdd3 1}
+    {xmp_dly3 1 1 {D dly3 G dly2 S vdd3} vdd3 1}
+    {xmp_dly4 1 0.5 {D dly4 G dly3 S vdd3} vdd3 1}
+    {xmp_buf1 1 0.5 {D buf1 G q S vhv} vhv 1}
+    {xmp_buf2 1 0.5 {D buf2 G buf1 S vhv} vhv 1}
+    {xmp_buf3 5 0.5 {D0 gp G0 buf2 S1 vhv G1 buf2 D2 gp} vhv 2}
+}] left right
+
+set x [expr {$right + $gap}]
 set x [pmos xmp_qb $x 1 0.5 1 {D qb G q S vhv} vhv]
 set x [pmos xmp_kick_qb $x 1 4 0.5 {D qb G kgate_qb S vhv} vhv]
-set x [pmos xmp_kqb2 $x 1 0.5 0.5 {D kick_qb G inb S vdd3} vdd3]
-set x [pmos xmp_kqb1 $x 1 0.5 1 {D kick_qb G dly3 S vdd3} vdd3]
-set x [pmos xmp_buf1 $x 1 1 0.5 {D buf1 G q S vhv} vhv]
-set x [pmos xmp_buf2 $x 1 1 0.5 {D buf2 G buf1 S vhv} vhv]
-set x [pmos xmp_buf3 $x 1 5 0.5 {D0 gp G0 buf2 S1 vhv G1 buf2 D2 gp} vhv 2]
-set x [mim xc_kqb $x 1 4.1 kick_qb vss]
 set x [mim xc_kick_qb $x 1 5.77 kick_qb kgate_qb]
 set x [rhigh xr_kick_qb $x 1 6 kgate_qb vhv]
 set x [mim xc_up_qb $x 1 5.48 qb bias_qb]
 set x [rhigh xr_up_qb $x 1 8 qb bias_qb]
 set x [rhigh xr_dn_qb $x 1 12 bias_qb vdd3]
+set x [pmos xmp_kqb2 $x 1 0.5 0.5 {D kick_qb G inb S vdd3} vdd3]
+set x [pmos xmp_kqb1 $x 1 0.5 1 {D kick_qb G dly3 S vdd3} vdd3]
+
+set x [expr {$left - $gap}]
+set x [pmos xmp_q $x -1 0.5 1 {D q G qb S vhv} vhv]
+set x [pmos xmp_kick_q $x -1 4 0.5 {D q G kgate_q S vhv} vhv]
+set x [mim xc_kick_q $x -1 5.77 kick_q kgate_q]
+set x [rhigh xr_kick_q $x -1 6 kgate_q vhv]
+set x [mim xc_up_q $x -1 5.48 q bias_q]
+set x [rhigh xr_up_q $x -1 8 q bias_q]
+set x [rhigh xr_dn_q $x -1 12 bias_q vdd3]
+set x [pmos xmp_kq2 $x -1 0.5 0.5 {D kick_q G dly1 S vdd3} vdd3]
+set x [pmos xmp_kq1 $x -1 0.5 1 {D kick_q G dly4 S vdd3} vdd3]
 
 # tracks, each as long as the verticals that land on it
 foreach net $tracks {
