@@ -36,14 +36,16 @@ xc_kq kick_q vss cap_cmim w=4.1u l=4.1u $ 25 fF, holds kick_q while vdd3 is belo
 xc_kqb kick_qb vss cap_cmim w=4.1u l=4.1u $ as xc_kq
 
 * level branch pulling qb, on while in is high
-xmn_in_qb foot_qb in vss vss sg13_hv_nmos w=0.5u l=1.7u $ sets the level current, 72 uA at tt; the narrowest width whose generated layout meets the metal rules
+xmn_in_qb foot_qb in vss vss sg13_hv_nmos w=0.5u l=1.8u $ sets the level current, 72 uA at tt; the narrowest width whose generated layout meets the metal rules
 xmn_cas_qb casc_qb vdd3 foot_qb vss sg13_hv_nmos w=1u l=0.6u $ stronger than the input, so casc follows foot down at the edge
 xmn_top_qb qb bias_qb casc_qb vss sg13_hv_nmos w=2u l=0.6u $ wide, follows its gate and holds casc near 3 v as qb starts to fall
+xc_foot_qb foot_qb vss cap_cmim w=2.3u l=2.3u $ 8 fF, holds foot when the long input device's gate charge arrives before its current
 
 * level branch pulling q, on while in is low
-xmn_in_q foot_q inb vss vss sg13_hv_nmos w=0.5u l=1.7u $ as xmn_in_qb
+xmn_in_q foot_q inb vss vss sg13_hv_nmos w=0.5u l=1.8u $ as xmn_in_qb
 xmn_cas_q casc_q vdd3 foot_q vss sg13_hv_nmos w=1u l=0.6u $ as xmn_cas_qb
 xmn_top_q q bias_q casc_q vss sg13_hv_nmos w=2u l=0.6u $ as xmn_top_qb
+xc_foot_q foot_q vss cap_cmim w=2.3u l=2.3u $ as xc_foot_qb
 
 * top gate bias, qb side
 * The node holds about 30 fF to vss from the rhigh bodies, which acts as the lower arm

@@ -12,25 +12,19 @@ box values 0 0 0 0
 
 set gap 1.8
 set pitch 0.65
-set rail_width 1.2
 
 # channel tracks, bottom to top; each q-side net and its qb twin stand at
 # the same distance from VDD3, with mirrored neighbours
 set tracks {vss in inb dly1 dly2 dly3 dly4 kick_q_s kick_qb_s buf1 buf2 gp
     kick_q kgate_q foot_q casc_q q bias_q vdd3 bias_qb qb casc_qb foot_qb
     kgate_qb kick_qb vhv}
-set y 0.0
+# the rails and GP, which carry the buffer's edge current, are wider
+set y -0.2
 foreach net $tracks {
-    if {$net in {vss vdd3 vhv}} {
-        set y [expr {$y + $rail_width / 2}]
-        set track_y($net) $y
-        set track_w($net) $rail_width
-        set y [expr {$y + $rail_width / 2 + $pitch - 0.2}]
-    } else {
-        set track_y($net) $y
-        set track_w($net) 0.4
-        set y [expr {$y + $pitch}]
-    }
+    set track_w($net) [expr {$net in {vss vdd3 vhv} ? 2.0 : $net eq "gp" ? 1.0 : 0.4}]
+    set y [expr {$y + $track_w($net) / 2}]
+    set track_y($net) $y
+    set y [expr {$y + $track_w($net) / 2 + $pitch - 0.4}]
 }
 set channel_top [expr {$y + 0.5}]
 set row_a_top -1.5
@@ -44,20 +38,27 @@ proc rect {layer x1 y1 x2 y2} {
 
 # a via cut with vertical pads of the metals it joins, or of the given ones
 # where a track is the other metal
-proc via {cut x y {metals ""}} {
+proc via {cut x y {metals ""} {height 0.2}} {
     array set pads {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
         via4 {metal4 metal5}}
     if {$metals eq ""} {
         set metals $pads($cut)
     }
     foreach metal $metals {
+        set half [expr {$height / 2}]
         if {$metal eq "metal1"} {
-            rect $metal [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+            rect $metal [expr {$x - 0.15}] [expr {$y - $half - 0.15}] [expr {$x + 0.15}] [expr {$y + $half + 0.15}]
         } else {
-            rect $metal [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
+            rect $metal [expr {$x - 0.1}] [expr {$y - $half - 0.3}] [expr {$x + 0.1}] [expr {$y + $half + 0.3}]
         }
     }
-    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect $cut [expr {$x - 0.1}] [expr {$y - $height / 2}] [expr {$x + 0.1}] [expr {$y + $height / 2}]
+}
+
+# as many cuts as a track's width holds
+proc track_cut {net} {
+    global track_w
+    return [expr {max(0.2, $track_w($net) - 0.2)}]
 }
 
 proc label_point {inst name} {
@@ -81,23 +82,24 @@ proc land {net x} {
     }
 }
 
-# lower row: Metal3 up from the device's own Metal2 to the net's track
-proc up {net x y} {
+# lower row: Metal3 up from the device's own Metal2 to the net's track; a
+# strip of a heavy device gets a column of cuts as long as the strip
+proc up {net x y {height 0.2}} {
     global track_y
-    via via2 $x $y metal3
+    via via2 $x $y metal3 $height
     rect metal3 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$track_y($net) + 0.4}]
-    via via3 $x $track_y($net) metal3
+    via via3 $x $track_y($net) metal3 [track_cut $net]
     land $net $x
 }
 
 # upper row: Metal5 down from the device's own Metal2 to the net's track
-proc down {net x y} {
+proc down {net x y {height 0.2}} {
     global track_y
-    via via2 $x $y metal3
-    via via3 $x $y
-    via via4 $x $y
+    via via2 $x $y metal3 $height
+    via via3 $x $y "" $height
+    via via4 $x $y "" $height
     rect metal5 [expr {$x - 0.1}] [expr {$y + 0.4}] [expr {$x + 0.1}] [expr {$track_y($net) - 0.4}]
-    via via4 $x $track_y($net) metal5
+    via via4 $x $track_y($net) metal5 [track_cut $net]
     land $net $x
 }
 
@@ -137,6 +139,11 @@ proc ring {inst} {
 # gate contacts below get a Metal2 tail for its minimum area. The generator
 # labels only the first drain of two fingers, so D2 is found from D0 and S1.
 proc wire_mos {inst row w terminals body} {
+    if {[string match *buf3 $inst]} {
+        wire_buffer $inst $row $w $terminals $body
+        return
+    }
+    set heavy [string match *buf* $inst]
     set centre [lindex [label_point $inst [expr {[string match *D0* $terminals] ? "D0" : "D"}]] 1]
     set gate [lindex [label_point $inst [expr {[string match *G0* $terminals] ? "G0" : "G"}]] 0]
     foreach {name net} $terminals {
@@ -158,10 +165,55 @@ proc wire_mos {inst row w terminals body} {
             rect metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.7}]
             set y [expr {$y + 0.3}]
         }
-        if {$row eq "a"} { up $net $x $y } else { down $net $x $y }
+        set height [expr {$heavy && [string index $name 0] in {D S} ? $w - 0.4 : 0.2}]
+        if {$row eq "a"} { up $net $x $y $height } else { down $net $x $y $height }
     }
     lassign [ring $inst] x1 y1 x2 y2
     tap $row $body $x1 $centre
+}
+
+# The last buffer stage carries GP's edge current, so its two gates are
+# bridged above the fingers and leave beside the ring, which frees the
+# source and drains for 0.62 um verticals with two columns of cuts. Its
+# source x is kept for the rail's port label.
+proc wire_buffer {inst row w terminals body} {
+    global track_y track_w rail_x
+    array set nets $terminals
+    lassign [label_point $inst G0] xg0 yg
+    lassign [label_point $inst G1] xg1 yg
+    lassign [label_point $inst D0] xd0 yc
+    lassign [label_point $inst S1] xs1 yc
+    lassign [ring $inst] rx1 ry1 rx2 ry2
+
+    set spare [expr {2 * $yc - $yg}]
+    foreach xg [list $xg0 $xg1] {
+        rect metal2 [expr {$xg - 0.14}] [expr {$spare - 0.5}] [expr {$xg + 0.14}] [expr {$spare + 0.1}]
+    }
+    set xgv [expr {$rx2 + 0.35}]
+    rect metal2 [expr {min($xg0, $xg1) - 0.14}] [expr {$yg + 0.1}] [expr {$xgv + 0.1}] [expr {$yg + 0.45}]
+    if {$row eq "a"} { up $nets(G0) $xgv [expr {$yg + 0.3}] } else { down $nets(G0) $xgv [expr {$yg + 0.3}] }
+
+    set half [expr {($w - 0.4) / 2}]
+    foreach {x net} [list $xd0 $nets(D0) $xs1 $nets(S1) [expr {2 * $xs1 - $xd0}] $nets(D0)] {
+        set ty $track_y($net)
+        set th [expr {($track_w($net) - 0.2) / 2}]
+        rect via2 [expr {$x - 0.1}] [expr {$yc - $half}] [expr {$x + 0.1}] [expr {$yc + $half}]
+        if {$row eq "a"} {
+            rect metal3 [expr {$x - 0.31}] [expr {$yc - $half - 0.1}] [expr {$x + 0.31}] [expr {$ty + $th + 0.1}]
+            rect via3 [expr {$x - 0.31}] [expr {$ty - $th}] [expr {$x + 0.31}] [expr {$ty + $th}]
+        } else {
+            rect metal3 [expr {$x - 0.31}] [expr {$yc - $half - 0.1}] [expr {$x + 0.31}] [expr {$yc + $half + 0.1}]
+            rect metal4 [expr {$x - 0.31}] [expr {$yc - $half - 0.1}] [expr {$x + 0.31}] [expr {$yc + $half + 0.1}]
+            rect via3 [expr {$x - 0.1}] [expr {$yc - $half}] [expr {$x + 0.1}] [expr {$yc + $half}]
+            rect via4 [expr {$x - 0.1}] [expr {$yc - $half}] [expr {$x + 0.1}] [expr {$yc + $half}]
+            rect metal5 [expr {$x - 0.31}] [expr {$ty - $th - 0.1}] [expr {$x + 0.31}] [expr {$yc + $half + 0.1}]
+            rect via4 [expr {$x - 0.31}] [expr {$ty - $th}] [expr {$x + 0.31}] [expr {$ty + $th}]
+        }
+        land $net $x
+    }
+    set rail_x($nets(S1)) $xs1
+    set rail_x($nets(D0)) $xs1
+    tap $row $body $rx1 $yc
 }
 
 # a guard ring tapped on its left side, brought out to the left on Metal2
@@ -313,9 +365,10 @@ set x [expr {$right + $gap}]
 set x [nmos xmn_clamp_qb $x 1 3 0.6 {D qb G q S vdd3}]
 set x [nmos xmn_top_qb $x 1 2 0.6 {D qb G bias_qb S casc_qb}]
 set x [nmos xmn_cas_qb $x 1 1 0.6 {D casc_qb G vdd3 S foot_qb}]
-set x [nmos xmn_in_qb $x 1 0.5 1.7 {D foot_qb G in S vss}]
+set x [nmos xmn_in_qb $x 1 0.5 1.8 {D foot_qb G in S vss}]
 set x [nmos xmn_kqb1 $x 1 2 0.6 {D kick_qb G inb S kick_qb_s}]
 set x [nmos xmn_kqb2 $x 1 2 0.6 {D kick_qb_s G dly3 S vss}]
+set x [mim_low xc_foot_qb $x 1 2.3 foot_qb vss]
 set x [mim_low xc_kqb $x 1 4.1 kick_qb vss]
 set x [mim_low xc_dly3 $x 1 4 dly3 vss]
 set x [mim_low xc_dly4 $x 1 3.7 dly4 vss]
@@ -324,9 +377,10 @@ set x [expr {$left - $gap}]
 set x [nmos xmn_clamp_q $x -1 3 0.6 {D q G qb S vdd3}]
 set x [nmos xmn_top_q $x -1 2 0.6 {D q G bias_q S casc_q}]
 set x [nmos xmn_cas_q $x -1 1 0.6 {D casc_q G vdd3 S foot_q}]
-set x [nmos xmn_in_q $x -1 0.5 1.7 {D foot_q G inb S vss}]
+set x [nmos xmn_in_q $x -1 0.5 1.8 {D foot_q G inb S vss}]
 set x [nmos xmn_kq1 $x -1 2 0.6 {D kick_q G dly1 S kick_q_s}]
 set x [nmos xmn_kq2 $x -1 2 0.6 {D kick_q_s G dly4 S vss}]
+set x [mim_low xc_foot_q $x -1 2.3 foot_q vss]
 set x [mim_low xc_kq $x -1 4.1 kick_q vss]
 set x [mim_low xc_dly2 $x -1 5.4 dly2 vss]
 set x [mim_low xc_dly1 $x -1 2.3 dly1 vss]
@@ -375,10 +429,12 @@ foreach net $tracks {
         [expr {$x2 + 0.3}] [expr {$track_y($net) + $half}]
 }
 
-# ports, labelled on their tracks
+# ports, labelled on their tracks on the centre line, over the buffer that
+# draws the rails' peak current
 set order 1
 foreach net {in gp vhv vdd3 vss} {
-    set x [lindex $span($net) 0]
+    lassign $span($net) x1 x2
+    set x [expr {[info exists rail_x($net)] ? $rail_x($net) : min(max(0.0, $x1), $x2)}]
     box values [expr {$x - 0.3}] [expr {$track_y($net) - 0.2}] [expr {$x + 0.3}] [expr {$track_y($net) + 0.2}]
     label $net c metal4
     port make $order
