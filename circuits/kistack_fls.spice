@@ -52,12 +52,12 @@ xc_foot_q foot_q vss cap_cmim w=2.3u l=2.3u $ as xc_foot_qb
 * capacitor, so no cap_cmim is placed there.
 xr_up_qb qb bias_qb vss rhigh w=0.5u l=33.2u b=7 $ 0.8 Mohm, 2 Mohm in all keeps the parked draw near 2.6 uA at ff_hot
 xr_dn_qb bias_qb vdd3 vss rhigh w=0.5u l=33.2u b=11 $ 1.2 Mohm, k = 0.6
-xc_up_qb qb bias_qb cap_cmim w=5.48u l=5.48u $ 45 fF against the 30 fF at bias, k near 0.6 through the edges
+xc_up_qb bias_qb qb cap_cmim w=5.48u l=5.48u $ 45 fF against the 30 fF at bias, k near 0.6 through the edges; top plate on bias, so the bottom plate's own load sits on qb
 
 * top gate bias, q side
 xr_up_q q bias_q vss rhigh w=0.5u l=33.2u b=7 $ as xr_up_qb
 xr_dn_q bias_q vdd3 vss rhigh w=0.5u l=33.2u b=11 $ as xr_dn_qb
-xc_up_q q bias_q cap_cmim w=5.48u l=5.48u $ as xc_up_qb
+xc_up_q bias_q q cap_cmim w=5.48u l=5.48u $ as xc_up_qb
 
 * latch
 xmp_qb qb q vhv vhv sg13_hv_pmos w=0.5u l=1u $ weaker than the level branch at every corner, 10 times the divider current
@@ -69,10 +69,10 @@ xmn_clamp_q q qb vdd3 vss sg13_hv_nmos w=3u l=0.6u $ as xmn_clamp_qb
 * The kick gate is coupled down from the pulse and restored to vhv, so the pmos can only
 * pull its node up to vhv, and its clamp then pulls the other node to vdd3.
 xmp_kick_q q kgate_q vhv vhv sg13_hv_pmos w=4u l=0.5u $ beats xmn_clamp_q with about 2.5 v of gate drive
-xc_kick_q kick_q kgate_q cap_cmim w=5.77u l=5.77u $ 50 fF, five times the gate and rhigh load
+xc_kick_q kgate_q kick_q cap_cmim w=5.77u l=5.77u $ 50 fF, five times the gate and rhigh load; top plate on the kick gate, so the bottom plate's own load sits on the driven side
 xr_kick_q kgate_q vhv vss rhigh w=0.5u l=33.2u b=5 $ 0.6 Mohm, 36 ns restore, droops little during the kick
 xmp_kick_qb qb kgate_qb vhv vhv sg13_hv_pmos w=4u l=0.5u $ as xmp_kick_q
-xc_kick_qb kick_qb kgate_qb cap_cmim w=5.77u l=5.77u $ as xc_kick_q
+xc_kick_qb kgate_qb kick_qb cap_cmim w=5.77u l=5.77u $ as xc_kick_q
 xr_kick_qb kgate_qb vhv vss rhigh w=0.5u l=33.2u b=5 $ as xr_kick_q
 
 * buffer
