@@ -1,10 +1,3 @@
-# kistack_fls from the kit's device generators
-#
-# Two device rows face one routing channel of horizontal Metal4 tracks, one
-# track a net. The lower row (NMOS) comes up on Metal3, the upper row (PMOS,
-# rhigh dividers, MIM capacitors) comes down on Metal5, so the two never
-# cross. Each q-side device mirrors its qb-side twin about x = 0.
-
 units microns
 drc off
 load kistack_fls
@@ -13,8 +6,10 @@ box values 0 0 0 0
 set gap 1.8
 set pitch 0.65
 
-# channel tracks, bottom to top; each q-side net and its qb twin stand at
-# the same distance from VDD3, with mirrored neighbours
+# One channel of Metal4 tracks, one a net, between the two rows. The lower
+# row rises to it on Metal3 and the upper row comes down on Metal5, so the
+# two never cross. Each q-side net and its qb twin stand at the same
+# distance from VDD3, with mirrored neighbours.
 set tracks {vss in inb dly1 dly2 dly3 dly4 kick_q_s kick_qb_s buf1 buf2 gp
     kick_q kgate_q foot_q casc_q q bias_q vdd3 bias_qb qb casc_qb foot_qb
     kgate_qb kick_qb vhv}
