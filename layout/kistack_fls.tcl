@@ -9,21 +9,38 @@ set pitch 0.65
 # One channel of Metal4 tracks, one a net, between the two rows. The lower
 # row rises to it on Metal3 and the upper row comes down on Metal5, so the
 # two never cross. Each q-side net and its qb twin stand at the same
-# distance from VDD3, with mirrored neighbours.
-set tracks {vss in inb dly1 dly2 dly3 dly4 kick_q_s kick_qb_s buf1 buf2 gp
-    kick_q kgate_q foot_q casc_q q bias_q vdd3 bias_qb qb casc_qb foot_qb
-    kgate_qb kick_qb vhv}
+# distance from VDD3, with mirrored neighbours. A VSS shield runs between
+# successive stages of the delay line and buffer, whose opposite edges
+# would otherwise kick each other through the long tracks.
+set tracks {vss in - inb - dly1 - dly2 - dly3 - dly4 - kick_q_s kick_qb_s - buf1 -
+    buf2 - gp kick_q foot_q casc_q q bias_q vdd3 bias_qb qb casc_qb foot_qb
+    kick_qb vhv}
 # the rails and GP, which carry the buffer's edge current, are wider
 set y -0.2
+set shields {}
 foreach net $tracks {
-    set track_w($net) [expr {$net in {vss vdd3 vhv} ? 2.0 : $net eq "gp" ? 1.0 : 0.4}]
-    set y [expr {$y + $track_w($net) / 2}]
-    set track_y($net) $y
-    set y [expr {$y + $track_w($net) / 2 + $pitch - 0.4}]
+    set width [expr {$net in {vss vdd3 vhv} ? 2.0 : $net eq "gp" ? 1.0 : 0.4}]
+    set y [expr {$y + $width / 2}]
+    if {$net eq "-"} {
+        lappend shields $y
+    } else {
+        set track_y($net) $y
+        set track_w($net) $width
+    }
+    set y [expr {$y + $width / 2 + $pitch - 0.4}]
 }
+set tracks [lsearch -all -inline -not -exact $tracks -]
 set channel_top [expr {$y + 0.5}]
 set row_a_top -1.5
 set row_b_bottom [expr {$channel_top + 1.5}]
+
+# The kick gates join only upper-row cells, and any capacitance on them
+# divides the kick, so each runs on a short Metal4 strap between the channel
+# and the upper row instead of a channel track.
+foreach net {kgate_q kgate_qb} {
+    set track_y($net) [expr {$channel_top + 0.75}]
+    set track_w($net) 0.4
+}
 
 proc rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
@@ -382,7 +399,7 @@ set x [mim_low xc_dly1 $x -1 2.3 dly1 vss]
 set x [mim_low xc_in $x -1 4.5 in vss]
 
 # upper row: the same on the centre line, then each half's latch, kick
-# path and divider
+# NAND, kick path and divider
 lassign [centre b {
     {xmp_inb 2 0.5 {D inb G in S vdd3} vdd3 1}
     {xmp_dly1 1 0.5 {D dly1 G inb S vdd3} vdd3 1}
@@ -396,28 +413,45 @@ lassign [centre b {
 
 set x [expr {$right + $gap}]
 set x [pmos xmp_qb $x 1 0.5 1 {D qb G q S vhv} vhv]
+set x [pmos xmp_kqb2 $x 1 0.5 0.5 {D kick_qb G inb S vdd3} vdd3]
+set x [pmos xmp_kqb1 $x 1 0.5 1 {D kick_qb G dly3 S vdd3} vdd3]
 set x [pmos xmp_kick_qb $x 1 4 0.5 {D qb G kgate_qb S vhv} vhv]
 set x [mim xc_kick_qb $x 1 5.77 kgate_qb kick_qb]
 set x [rhigh xr_kick_qb $x 1 6 kgate_qb vhv]
 set x [mim xc_up_qb $x 1 5.48 bias_qb qb]
 set x [rhigh xr_up_qb $x 1 8 qb bias_qb]
 set x [rhigh xr_dn_qb $x 1 12 bias_qb vdd3]
-set x [pmos xmp_kqb2 $x 1 0.5 0.5 {D kick_qb G inb S vdd3} vdd3]
-set x [pmos xmp_kqb1 $x 1 0.5 1 {D kick_qb G dly3 S vdd3} vdd3]
 
 set x [expr {$left - $gap}]
 set x [pmos xmp_q $x -1 0.5 1 {D q G qb S vhv} vhv]
+set x [pmos xmp_kq2 $x -1 0.5 0.5 {D kick_q G dly1 S vdd3} vdd3]
+set x [pmos xmp_kq1 $x -1 0.5 1 {D kick_q G dly4 S vdd3} vdd3]
 set x [pmos xmp_kick_q $x -1 4 0.5 {D q G kgate_q S vhv} vhv]
 set x [mim xc_kick_q $x -1 5.77 kgate_q kick_q]
 set x [rhigh xr_kick_q $x -1 6 kgate_q vhv]
 set x [mim xc_up_q $x -1 5.48 bias_q q]
 set x [rhigh xr_up_q $x -1 8 q bias_q]
 set x [rhigh xr_dn_q $x -1 12 bias_q vdd3]
-set x [pmos xmp_kq2 $x -1 0.5 0.5 {D kick_q G dly1 S vdd3} vdd3]
-set x [pmos xmp_kq1 $x -1 0.5 1 {D kick_q G dly4 S vdd3} vdd3]
 
 # tracks, each as long as the verticals that land on it
-foreach net $tracks {
+# shields across the whole channel, tied to VSS by a Metal3 riser at each end
+set ends {}
+foreach net [array names span] {
+    lappend ends {*}$span($net)
+}
+set west [expr {[tcl::mathfunc::min {*}$ends] - 0.8}]
+set east [expr {[tcl::mathfunc::max {*}$ends] + 0.8}]
+foreach x [list $west $east] {
+    rect metal3 [expr {$x - 0.1}] [expr {$track_y(vss) - 0.4}] [expr {$x + 0.1}] [expr {[lindex $shields end] + 0.4}]
+    via via3 $x $track_y(vss) metal3 [track_cut vss]
+    land vss $x
+    foreach y $shields {
+        via via3 $x $y metal3
+        rect metal4 [expr {$west - 0.3}] [expr {$y - 0.2}] [expr {$east + 0.3}] [expr {$y + 0.2}]
+    }
+}
+
+foreach net [concat $tracks kgate_q kgate_qb] {
     lassign $span($net) x1 x2
     set half [expr {$track_w($net) / 2}]
     rect metal4 [expr {$x1 - 0.3}] [expr {$track_y($net) - $half}] \
