@@ -62,3 +62,73 @@ The plan of the pulser was reviewed against the specification before any circuit
      - serious
      - The clamps MP6 and MN6 hold each gate at VDD3 while its divider is idle, and the capacitors are sized with the stack device's own gate capacitance counted in the upper arm.
      - Rows g3p_low, driver_stress and driver_junction of the project's configuration (driver bench) at every corner. G3P stays at or above 1.29 V (ss_hot) and G3N at or below 6.39 V (ff_cold). driver_stress is pending at ff_cold and ff_hot for the reasons in signoff/pending.
+
+Review of the first cut
+-----------------------
+
+The first cut of every block was reviewed on its netlists, the pulse and driver waveforms at ff_cold and ss_hot, and each device's worst stress at every corner, and the proposed fixes were read again by a second reviewer. The findings and what was done are below. Every figure names its run, and the state of each row at every corner is in the generated results tables of README.md and the datasheet. Each fix has its note in doc/notes/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, as built
+     - Covered by
+   * - F1
+     - At ff_hot the SLS latch node q is driven to -0.30 V as the trigger rises: the latch PMOS sees 3.77 V and the input drain junction 0.303 V.
+     - serious
+     - The proposed 2 um keepers did not help (q dip 204 mV against 207 mV, qb dip raised to 145 mV, SLS bench at ff_hot), because the dip forms in the next 0.3 ns, while the opposite node falls and q is held by nothing. The latch PMOS went from L 1 to 0.5 um and the latch nodes carry MIM loads (38 fF on q, 54 fF on qb, 14 fF on yb). The 8 um inputs and the trigger edge are unchanged.
+     - Rows hv_stress_pulsing and junction_pulsing, and the project rows sls_stress and sls_junction (SLS bench) at every corner. q dips 33 and 44 mV at ff_cold and ff_hot (pulse bench, schematic).
+   * - F2
+     - The lv row has no static margin at ff, where VDDL is 1.32 V, and the second trigger inverter's output is kicked past it (1.327 V at ff_cold).
+     - serious
+     - 50 fF MIM loads on a and ab. Three attempts are recorded (50, 100 and 200 fF). The best, 200 fF, gave 1.3214 V at ff_cold and 1.3209 V at ff_hot for 0.8 ns of rising delay, so 50 fF was kept. What remains is the first inverter's output kicked by the trigger edge itself, which no load brings to exactly VDDL.
+     - Row lv_stress_pulsing at ff_cold and ff_hot, missed and pending with its analysis (note on the trigger phases).
+   * - F3
+     - Low-domain nodes overshoot VDD3 on fast edges (up to 3.74 V on the delay line, 3.69 V on the PCMD gate, 3.62 V on the chain).
+     - serious
+     - One rule for the low domain, given in Kick budget of the low domain: every node's worst kick beyond its rail stays under 60 mV at ff_cold and ff_hot, by sizing each gate for its load and placing a MIM load where a node is held weakly, but not on the FLS kick gates.
+     - Rows hv_stress_pulsing and driver_stress at ff_cold and ff_hot. The plot of every node's kick (make kicks) and the tables of the notes on the chain, the driver's low-domain gates and the FLS.
+   * - F4
+     - During the rail ramp at ss_cold the FLS kick NAND's drain rises 0.317 V above VDD3, coupled from VHV while VDD3 is below every threshold.
+     - minor
+     - 25 fF MIM loads on kick_q and kick_qb.
+     - Row junction_ramp at every corner, 0.127 V at worst (ss_cold, in the driver's PCMD gate, ramp bench, schematic).
+   * - F5
+     - Block benches load their block with drifted copies of the next stage.
+     - minor
+     - The FLS bench drives the FLS from a real kistack_driver's PCMD gate into its MP1 and the CMUT model, the chain bench drives a real driver's GN, and the SLS bench a real driver's input.
+     - FLS, chain and SLS benches.
+   * - F6
+     - The FLS bench computes stress by hand from a node list; the SLS and chain benches print figures that no row reads.
+     - minor
+     - Every bench's stress comes from kistack.stress through its post, over the block under test alone. The SLS and chain benches have rows for their stress, junctions and delays.
+     - Project rows fls_stress, fls_junction, sls_stress, sls_junction, sls_delay_rise, sls_delay_fall, nchain_stress, nchain_junction, nchain_delay_rise and nchain_delay_fall. tests/test_post.py.
+   * - F7
+     - The results tables are typed by hand, differ between README and datasheet, and round a miss into a pass.
+     - minor
+     - kistack/results.py (make results) writes both from signoff's values.csv, names the run and revision, refuses a run of other sources, and prints as many digits as keep every value on its own side of each bound.
+     - tests/test_results.py, and the generated tables.
+   * - F8
+     - The rise time misses the stretch row at ss_hot (18.0 ns against 15 ns).
+     - minor
+     - Two recorded attempts. Wider MP2 and MP3 alone gave 17.06 ns and put MP1 at 3.611 V. MP1 of 80 um, MP2 and MP3 of 340 um, G3P resting at 0.4 VDD3 and xcy12 of 0.3 pF give 12.99 ns (pulse bench at ss_hot, schematic).
+     - Stretch row rise_time_stretch at every corner.
+   * - F9
+     - No row holds the dead times, and the PCMD gate trips at GN near 1.7 V, so the rising edge's break-before-make is a race.
+     - minor
+     - GN reaches the PCMD gate through a Schmitt detector whose output rises at GN of 0.23 to 0.33 V, below MN1's threshold (0.42 to 0.67 V) at every corner. TBBM's MIM loads went from 122 to 180 fF.
+     - Project rows dead_rise and dead_fall at every corner (minimum 0.5 ns). The driver bench prints mn1_vth_v and gn_trip_v.
+   * - F10
+     - MP3's own N-well puts about 45 fF from Y2 to the substrate, which capacitance extraction does not give.
+     - minor
+     - LVS refuses an ideal capacitor in the schematic, so the schematic names the estimate in a comment only. The driver's layout script adds it (cwell_y2, 45 fF) to the netlist it extracts, and that netlist is what is signed off, through the extracted key of both configurations.
+     - Driver bench and row driver_hv_stress on the drawn driver, and every row of the pulser, which is judged on that netlist.
+   * - F11
+     - VDD3 carries 1 to 2 mA of edge current, and a drop at the driver comes off the 135 mV margin.
+     - minor
+     - VDD3 runs on the top metals with VHV, VSS and OUT. The drops at peak current, computed from the drawn widths, are 8.7 to 13.4 mV on VDD3, 20.6 to 36.3 mV on VSS at MN1, 17.8 to 29.2 mV on VHV at MP1 and 13 to 25 mV on OUT in the driver, and 11 to 23 mV on VHV and 9 to 15 mV on VDD3 at the FLS buffer.
+     - The layout notes of the driver and of the FLS. Capacitance-only extraction does not put these drops in any simulation, so no row covers them.
