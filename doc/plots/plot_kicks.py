@@ -17,6 +17,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", ".."))
 from kistack.kicks import kicks
 from kistack.netlist import flatten, read_netlist
 from kistack.raw import read_raw
+from kistack.results import replace_block
 
 RUNS = "build/kicks/{corner}/spec/pulse/{corner}"
 CORNERS = ("ff_cold", "ff_hot")
@@ -26,6 +27,7 @@ BUDGET_MV = 60
 EXCLUDED = ("xdrv.x1", "xdrv.x2", "xdrv.y1", "xdrv.y2", "xdrv.g3n", "xdrv.g3p",
             "xfls.kgate_q", "xfls.kgate_qb")
 OUTPUT = os.path.join(os.path.dirname(__file__), "kicks_ff.png")
+TABLE = os.path.join(os.path.dirname(__file__), "..", "kick_budget.rst")
 
 
 def corner_kicks(corner):
@@ -58,9 +60,19 @@ def main():
     axis.grid(alpha=0.3, axis="y")
     figure.tight_layout()
     figure.savefig(OUTPUT, dpi=90)
-    for node in shown:
-        print(node, " ".join(f"{corner} {found[corner][node].value * 1e3:.0f} mV"
-                             for corner in CORNERS if node in found[corner]))
+    # the table of every node over the budget or near it
+    rows = [node for node in nodes
+            if max(found[corner][node].value for corner in CORNERS if node in found[corner]) > 0.04]
+    table = ["", "Nodes within 20 mV of the budget or past it, from the same runs:", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Node", "     - Domain"]
+    table += [f"     - {corner} (mV)" for corner in CORNERS]
+    for node in rows:
+        kick = next(found[corner][node] for corner in CORNERS if node in found[corner])
+        table += [f"   * - {node.removeprefix('xdut.')}", f"     - {kick.domain}"]
+        table += [f"     - {found[corner][node].value * 1e3:.1f}" if node in found[corner] else "     -"
+                  for corner in CORNERS]
+    replace_block(TABLE, "kicks", table + [""], lambda text: f".. {text}",
+                  generator="doc/plots/plot_kicks.py, make kicks")
 
 
 if __name__ == "__main__":
