@@ -51,7 +51,15 @@ Every figure below is judged against the specification's rows at the five corner
 Drawn blocks
 ------------
 
-The driver and the floating shifter are drawn, and each is signed off on its own (DRC with the kit's KLayout deck, LVS and extraction) with the device-stress row on its extracted netlist in its own bench.
+The driver and the floating shifter are drawn by Magic scripts from the kit's device generators (``make layout``), and each is signed off on its own: DRC with the kit's KLayout deck, LVS, capacitance extraction, and the device-stress row on its extracted netlist in its own bench. The floorplans, wells, matched pairs and the rail drops computed from the drawn widths are given in the layout notes of each block (Layout of the output driver, and Floating shifter layout). The static shifter, the chain and the trigger inverters are not drawn yet.
+
+.. image:: plots/driver_layout.png
+   :width: 300
+
+.. image:: plots/fls_layout.png
+   :width: 500
+
+The plots are drawn from the built GDS by the generators beside them in doc/plots/.
 
 .. results: begin kistack_driver
 .. results: end kistack_driver
