@@ -17,8 +17,8 @@ xmp3 n3 n2 vdd3 vdd3 sg13_hv_pmos w=3u l=0.5u ng=1 $ mn1 has its largest gate ca
 xcn3 n3 vss cap_cmim w=4u l=4u $ 24 fF, as xcn2 for the kick from n2
 
 * gn driver
-* weak on purpose, so that gn rises in about 1.8 ns at ff_hot into mn1, mp4 and the wire,
-* which limits the initial current of the nmos stack on the falling edge
-xmn4 gn n3 vss vss sg13_hv_nmos w=1.2u l=0.6u ng=1 $ gn falls faster than it rises, because turning mn1 off early only widens the dead time
-xmp4 gn n3 vdd3 vdd3 sg13_hv_pmos w=2.2u l=0.5u ng=1 $ sets the gn rise
+* weak on purpose, so that gn rises in about 1.7 ns at ff_hot into the drawn mn1, mp4 and
+* their wiring, which limits the initial current of the nmos stack on the falling edge
+xmn4 gn n3 vss vss sg13_hv_nmos w=1.6u l=0.6u ng=1 $ gn falls faster than it rises, because turning mn1 off early only widens the dead time; sized for the drawn gn net
+xmp4 gn n3 vdd3 vdd3 sg13_hv_pmos w=3u l=0.5u ng=1 $ sets the gn rise, 2.5 ns at ss_hot into the drawn driver
 .ends

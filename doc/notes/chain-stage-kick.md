@@ -21,3 +21,11 @@ The GN rise, which sets the initial current of the NMOS stack, now takes 1.69 ns
 | gn | 10 / 18 mV | 9 / 15 mV |
 
 The figures come from `signoff sim signoff/kistack.toml pulse --corner ff_cold` and `--corner ff_hot`. The worst chain device is at 3.524 V at ff_cold. n1 is within 1 mV of the 60 mV budget at ff_cold, so any faster NCMD edge must be checked against it.
+
+## The drawn driver's GN
+
+Symptom. With the driver drawn and extracted, the chain bench missed its own delay rows at ss_hot: 2.28 ns rising and 2.15 ns falling against 2 ns (`signoff sim signoff/kistack.toml nchain --corner ss_hot --out build/x/nchain_ss_hot`, extracted driver), and 2.20 and 2.05 ns at the crossed corner ss_hot_bcs (make crossed).
+
+Cause. GN inside the drawn driver carries 52 fF of wiring, to MN1's 16 fingers, MP4, the MN1 detector and the coupling to VDD3 under it, on top of the 50 fF estimate of the wire between the blocks. The GN driver had been sized against the schematic's gate load alone.
+
+Fix. The GN driver went from 1.2 and 2.2 um to 1.6 and 3 um. The chain bench on the extracted driver then gave 1.945 and 1.878 ns at ss_hot, 0.918 and 0.894 ns at ff_cold and 1.327 and 1.352 ns at ff_hot, with the chain's worst device at 3.518 V (`signoff sim signoff/kistack.toml nchain --corner CORNER`). GN rises in 1.70 ns at ff_hot, against 1.8 ns before, so the initial current of the NMOS stack barely moves.
