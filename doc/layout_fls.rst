@@ -10,9 +10,15 @@ The plot is drawn from the built GDS by ``doc/plots/fls_layout.py`` through KLay
 Floorplan
 ---------
 
-Two rows of devices face one routing channel. The lower row holds the NMOS and the low-domain MIM capacitors, the upper row the PMOS, the rhigh dividers and the floating-domain MIM capacitors. The channel holds one horizontal Metal4 track for each net that joins the two rows. The lower row rises to its tracks on Metal3 and the upper row comes down on Metal5, so the two sets of verticals never meet. A MIM top plate leaves on TopMetal1 to a TopVia1 in a lane beside its capacitor and reaches its track from there. Each kick gate joins only upper-row cells, so it runs on a short Metal4 strap between the channel and the upper row, where it carries 8 fF of wiring. A VSS shield track runs between successive stages of the delay line and of the buffer, whose opposite edges would otherwise kick each other through their long tracks.
+Two rows of devices face one routing channel. The lower row holds the NMOS, the low-domain PMOS and the low-domain MIM capacitors. The upper row holds the floating-domain PMOS, the rhigh dividers and the other MIM capacitors. The channel holds one horizontal Metal4 track for each net that joins the two rows, except the latch nodes. The lower row rises to its tracks on Metal3 and the upper row comes down on Metal5, so the two sets of verticals never meet. A MIM top plate leaves on TopMetal1 to a TopVia1 in a lane beside its capacitor and reaches its track from there.
 
-The input inverter, the delay line and the buffer, which both latch halves share, stand on the centre line of both rows, and the kick NAND's PMOS stand next to the latch PMOS. Every q-side device is the mirror image (Magic ``sideways``) of its qb-side twin about that line, at the same distance and with the same neighbours: the latch PMOS, the clamp NMOS, the three devices of each level branch, the kick NAND devices, the kick PMOS, the kick and divider capacitors, the kick restore resistor and both divider arms. The channel's track order is mirrored about VDD3 as well, so each q-side net and its qb twin run at the same distance from the rail between mirrored neighbours.
+The three buffer stages stand on the centre line of both rows. The latch core follows on each side of them: the latch PMOS and the kick PMOS above the channel, the clamp NMOS and the level branch's top device below it. Each latch node joins its lower-row terminals on a Metal4 strap under the channel and its upper-row terminals on a strap over it, and crosses the channel once on Metal3 above its clamp drain. The q straps lie 1.5 um further from the channel than the qb straps under it and 1.5 um nearer over it, so both nodes cross the same height. Each kick gate runs on a short Metal4 strap over the channel as well.
+
+Further out, each half holds its divider's upper arm and capacitor, its kick capacitor and restore resistor and its divider's lower arm in the upper row, and its level branch, kick NAND and their capacitors in the lower row. The input inverter and its capacitor stand at the qb end of the lower row and the delay line at the q end, next to the kick NAND that takes most of its taps, so only inb and dly3 cross the block. The delay line's capacitors stand at the q end of the upper row.
+
+Every q-side device of the latch core, the level branches, the kick NAND, the kick paths and the dividers is the mirror image (Magic ``sideways``) of its qb-side twin about the centre line, at the same distance and with the same neighbours. The channel's track order is mirrored about VDD3 as well, so each q-side net and its qb twin run at the same distance from the rail between mirrored neighbours. Only the input inverter and the delay line at the two ends break the mirror.
+
+A VSS shield track runs between successive stages of the delay line and of the buffer, whose opposite edges would otherwise kick each other through their long tracks. The shields stand 0.6 um clear of their neighbours, against 0.25 um between other tracks, because at the normal spacing they more than doubled the load of the delay-line nets.
 
 Each divider arm is a series of equal rhigh unit segments (0.5 x 33.2 um) in one orientation, joined at alternate ends by Metal2, so that both ends come out towards the channel. The upper arms have 8 segments, the lower arms 12 and the kick restore resistors 6. The segments stand 1.4 um apart, so that the EXTBlock which the GDS fix-up draws around each one keeps its 0.31 um spacing to the next.
 
@@ -43,9 +49,9 @@ Every transistor is drawn with its generator's guard ring, which is tapped on it
 Rails and the buffer
 --------------------
 
-VSS, VDD3 and VHV run in the channel on 2 um Metal4 tracks and GP on a 1 um track. Each port label of VDD3, VHV and GP stands over the source or drain of the last buffer stage, which draws the rails' peak current, and IN and VSS are labelled on the centre line. The last stage's two gates are bridged above the fingers and leave beside its ring, so that its source and drains reach their tracks on 0.62 um verticals with a column of cuts along each finger.
+VSS, VDD3 and VHV run in the channel on 2 um Metal4 tracks and GP on a 1 um track. Each port label of VDD3, VHV and GP stands over the source or drain of the last buffer stage, which draws the rails' peak current. VSS is labelled on the centre line and IN at the inner end of its track. The last stage's two gates are bridged above the fingers and leave beside its ring, so that its source and drains reach their tracks on 0.62 um verticals with a column of cuts along each finger.
 
-The FLS bench at ff_cold (``signoff sim signoff/kistack.toml fls --corner ff_cold``, schematic) gives peak currents of 2.62 mA from VHV as GP rises and 1.89 mA into VDD3 as GP falls. With the kit's Magic extraction values (Metal3 to Metal5 0.088 to 0.103 Ohm per square, 9 to 20 Ohm per cut), the path from the VHV label to the buffer PMOS source is 4.2 to 8.7 Ohm, almost all of it in the cuts, and the path from the VDD3 label to the buffer NMOS source, which crosses most of the channel, is 5.2 to 8.5 Ohm. The local drop at the buffer's source is therefore 11 to 23 mV on VHV and 10 to 16 mV on VDD3 for the duration of a GP edge. It is not in the extracted netlist, whose extraction is capacitance only, so it is not covered by the stress rows, and it comes off the 135 mV margin of the buffer and of MP1 while GP moves.
+The FLS bench at ff_cold (``signoff sim signoff/kistack.toml fls --corner ff_cold``, schematic) gives peak currents of 2.62 mA from VHV as GP rises and 1.89 mA into VDD3 as GP falls. With the kit's Magic extraction values (Metal3 to Metal5 0.088 to 0.103 Ohm per square, 9 to 20 Ohm per cut), the path from the VHV label to the buffer PMOS source is 4.6 to 9.2 Ohm, almost all of it in the cuts, and the path from the VDD3 label to the buffer NMOS source, which crosses most of the channel and the straps under it, is 6.2 to 9.7 Ohm. The local drop at the buffer's source is therefore 12 to 24 mV on VHV and 12 to 18 mV on VDD3 for the duration of a GP edge. It is not in the extracted netlist, whose extraction is capacitance only, so it is not covered by the stress rows, and it comes off the 135 mV margin of the buffer and of MP1 while GP moves.
 
 Sizes set by the layout
 -----------------------
@@ -55,29 +61,37 @@ The generators' output sets a lower limit on two device widths of the schematic.
 Extracted shifter
 -----------------
 
-The locked row fls_hv_stress runs the FLS bench on the extracted FLS, capacitance only, between the schematic driver and chain (``signoff run signoff/kistack_fls.toml --only spec``). GP delays are from PCMD at 50 % to GP at mid-rail, the falling GP edge first.
+The locked row fls_hv_stress runs the FLS bench on the extracted FLS, capacitance only, between the schematic driver and chain (``signoff run signoff/kistack_fls.toml --only spec``). Each figure below is from ``signoff sim signoff/kistack_fls.toml fls --corner CORNER`` on the extracted FLS, and the schematic delays from ``signoff sim signoff/kistack.toml fls --corner CORNER``. GP delays are from PCMD at 50 % to GP at mid-rail, the falling GP edge first.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - fls_hv_stress (limit 3.6 V)
      - GP delays, extracted
      - GP delays, schematic
+     - skew, extracted (limit 1 ns)
+     - fls_hv_stress (limit 3.6 V)
+     - junction, extracted (limit 0.3 V)
    * - tt
-     - 3.421 V
-     - 5.22 and 5.16 ns
+     - 4.69 and 4.38 ns
      - 2.65 and 2.28 ns
+     - -0.31 ns
+     - 3.449 V
+     - 0.149 V
    * - ss_cold
-     - 3.266 V
-     - 4.97 and 4.74 ns
+     - 4.39 and 4.03 ns
      - 2.52 and 2.13 ns
+     - -0.36 ns
+     - 3.299 V
+     - 0.164 V
    * - ff_hot
-     - 3.561 V
-     - 6.08 and 6.17 ns
+     - 5.53 and 5.22 ns
      - 3.01 and 2.61 ns
+     - -0.31 ns
+     - 3.590 V
+     - 0.118 V
 
-The wiring, 898 fF in all, doubles the FLS delay. Most of it is on the latch nodes (52 to 62 fF each against about 20 fF of devices), which slows the latch's flip under the kick, and on the input and delay-line tracks. The extracted FLS adds 2.6 to 3.6 ns to the GP rise, more than the schematic's break-before-make margin on the falling output edge (0.66 ns at ff_cold and 0.80 ns at ff_hot in the pulse bench), so the falling edge's TBBM does not cover the drawn floating path. No pulse bench has been run on the extracted FLS. A kick of twice the strength was tried and not kept (see the note on the drawn shifter's wiring load).
+The wiring comes to 762 fF. The latch nodes carry 28 fF (q) and 26 fF (qb) against 52 to 62 fF on the earlier floorplan, which ran them along the channel. The extracted FLS is still 1.9 to 2.6 ns slower than the schematic. At tt the GP rise spends 0.83 ns from PCMD to the kick gate (0.32 ns on the schematic), 2.40 ns from the kick to the latch flip (1.33 ns) and 1.15 ns in the buffer (0.62 ns). The flip is set by the level current, which discharges q against its devices and wiring, and inb, which gates that current, carries 50 fF of wiring. The extra delay of the GP rise is larger than the schematic's break-before-make margin on the falling output edge (0.66 ns at ff_cold and 0.80 ns at ff_hot in the pulse bench), so the falling edge's TBBM does not cover the drawn floating path. No pulse bench has been run on the extracted FLS. At ff_hot fls_hv_stress is 3.590 V, set by the last buffer NMOS's gate to source as GP rises (5206.0 ns), which leaves 10 mV of the limit. The floorplans and kicks that were tried are recorded in the note on the drawn shifter's wiring load.
 
 Checks
 ------
@@ -92,8 +106,8 @@ Checks
    * - LVS, Magic and netgen (``--only lvs``)
      - 55 devices and 5 ports match
    * - extraction, capacitance only (``--only pex``)
-     - 898 fF of wiring (``kistack_fls.wiring_fF``)
+     - 762 fF of wiring (``kistack_fls.wiring_fF``)
    * - area (``kistack_fls.area_um2``)
-     - 15223 um2, against 0.02 mm2 for the driver and FLS together
-   * - fls_hv_stress on the extracted FLS (``--only spec``)
-     - met at tt, ss_cold and ff_hot; the spec group still fails on the two pending rows of fls_hv_stress, which nothing fails under any more
+     - 16241 um2, against 0.02 mm2 for the driver and FLS together
+   * - fls_hv_stress on the extracted FLS (``signoff sim signoff/kistack_fls.toml fls``)
+     - met at tt, ss_cold and ff_hot

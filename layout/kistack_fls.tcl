@@ -13,12 +13,19 @@ set pitch 0.65
 # successive stages of the delay line and buffer, whose opposite edges
 # would otherwise kick each other through the long tracks.
 set tracks {vss in - inb - dly1 - dly2 - dly3 - dly4 - kick_q_s kick_qb_s - buf1 -
-    buf2 - gp kick_q foot_q casc_q q bias_q vdd3 bias_qb qb casc_qb foot_qb
-    kick_qb vhv}
-# the rails and GP, which carry the buffer's edge current, are wider
+    buf2 - gp kick_q foot_q casc_q bias_q vdd3 bias_qb casc_qb foot_qb kick_qb vhv}
+# The rails and GP, which carry the buffer's edge current, are wider. A
+# shield stands 0.6 um clear of its neighbours, because at the normal
+# spacing the shields more than doubled the load of the delay line.
+set shield_space 0.6
 set y -0.2
 set shields {}
+set previous ""
 foreach net $tracks {
+    if {$previous ne ""} {
+        set space [expr {"-" in [list $net $previous] ? $shield_space : $pitch - 0.4}]
+        set y [expr {$y + $space}]
+    }
     set width [expr {$net in {vss vdd3 vhv} ? 2.0 : $net eq "gp" ? 1.0 : 0.4}]
     set y [expr {$y + $width / 2}]
     if {$net eq "-"} {
@@ -27,12 +34,13 @@ foreach net $tracks {
         set track_y($net) $y
         set track_w($net) $width
     }
-    set y [expr {$y + $width / 2 + $pitch - 0.4}]
+    set y [expr {$y + $width / 2}]
+    set previous $net
 }
+set y [expr {$y + $pitch - 0.4}]
 set tracks [lsearch -all -inline -not -exact $tracks -]
 set channel_top [expr {$y + 0.5}]
-set row_a_top -1.5
-set row_b_bottom [expr {$channel_top + 1.5}]
+set channel_bottom -0.2
 
 # The kick gates join only upper-row cells, and any capacitance on them
 # divides the kick, so each runs on a short Metal4 strap between the channel
@@ -41,6 +49,20 @@ foreach net {kgate_q kgate_qb} {
     set track_y($net) [expr {$channel_top + 0.75}]
     set track_w($net) 0.4
 }
+
+# The latch nodes keep off the channel, where their tracks and risers
+# carried three times the device load. Each joins its lower-row terminals
+# on a strap under the channel and its upper-row terminals on a strap over
+# it, and crosses once. The q and qb straps take opposite levels on the two
+# sides, so both nodes cross the same height.
+set strap_pitch 1.5
+array set strap_y [list \
+    q,a [expr {$channel_bottom - 0.75 - $strap_pitch}] \
+    qb,a [expr {$channel_bottom - 0.75}] \
+    q,b [expr {$channel_top + 0.75 + $strap_pitch}] \
+    qb,b [expr {$channel_top + 0.75 + 2 * $strap_pitch}]]
+set row_a_top [expr {$strap_y(q,a) - 0.75}]
+set row_b_bottom [expr {$strap_y(qb,b) + 0.75}]
 
 proc rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
@@ -70,7 +92,20 @@ proc via {cut x y {metals ""} {height 0.2}} {
 # as many cuts as a track's width holds
 proc track_cut {net} {
     global track_w
+    if {![info exists track_w($net)]} {
+        return 0.2
+    }
     return [expr {max(0.2, $track_w($net) - 0.2)}]
+}
+
+# the y of the track or of the row's own strap that a net lands on, and the
+# name its span is kept under
+proc target {net row} {
+    global track_y strap_y
+    if {[info exists strap_y($net,$row)]} {
+        return [list $strap_y($net,$row) $net,$row]
+    }
+    return [list $track_y($net) $net]
 }
 
 proc label_point {inst name} {
@@ -94,25 +129,27 @@ proc land {net x} {
     }
 }
 
-# lower row: Metal3 up from the device's own Metal2 to the net's track; a
-# strip of a heavy device gets a column of cuts as long as the strip
+# lower row: Metal3 up from the device's own Metal2 to the net's track or
+# strap; a strip of a heavy device gets a column of cuts as long as the strip
 proc up {net x y {height 0.2}} {
-    global track_y
+    lassign [target $net a] ty key
     via via2 $x $y metal3 $height
-    rect metal3 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$track_y($net) + 0.4}]
-    via via3 $x $track_y($net) metal3 [track_cut $net]
-    land $net $x
+    rect metal3 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$ty + 0.4}]
+    via via3 $x $ty metal3 [track_cut $net]
+    land $key $x
 }
 
 # upper row: Metal5 down from the device's own Metal2 to the net's track
+# or strap
 proc down {net x y {height 0.2}} {
     global track_y
     via via2 $x $y metal3 $height
     via via3 $x $y "" $height
     via via4 $x $y "" $height
-    rect metal5 [expr {$x - 0.1}] [expr {$y + 0.4}] [expr {$x + 0.1}] [expr {$track_y($net) - 0.4}]
-    via via4 $x $track_y($net) metal5 [track_cut $net]
-    land $net $x
+    lassign [target $net b] ty key
+    rect metal5 [expr {$x - 0.1}] [expr {$y + 0.4}] [expr {$x + 0.1}] [expr {$ty - 0.4}]
+    via via4 $x $ty metal5 [track_cut $net]
+    land $key $x
 }
 
 # place a generator cell with its outline against the channel, starting at x
@@ -242,10 +279,10 @@ proc nmos {inst x side w l terminals {nf 1} {wire 1}} {
     return $next
 }
 
-proc pmos {inst x side w l terminals well {nf 1} {wire 1}} {
-    set next [place $inst b $x $side sg13g2::sg13_hv_pmos w $w l $l nf $nf m 1 \
+proc pmos {inst x side w l terminals well {nf 1} {row b} {wire 1}} {
+    set next [place $inst $row $x $side sg13g2::sg13_hv_pmos w $w l $l nf $nf m 1 \
         guard 1 topc 1 botc 1 doports 1]
-    if {$wire} { wire_mos $inst b $w $terminals $well }
+    if {$wire} { wire_mos $inst $row $w $terminals $well }
     return $next
 }
 
@@ -259,7 +296,7 @@ proc centre {row devices} {
         if {$row eq "a"} {
             set x [nmos $inst $x 1 $w $l $terminals $nf 0]
         } else {
-            set x [pmos $inst $x 1 $w $l $terminals $body $nf 0]
+            set x [pmos $inst $x 1 $w $l $terminals $body $nf b 0]
         }
     }
     set half [expr {($x - $gap) / 2}]
@@ -309,9 +346,10 @@ proc mim {inst x side size top bottom} {
     lassign [box values] x1 y1 x2 y2
     select clear
     set xc [expr {($x1 + $x2) / 2}]
-    rect metal5 [expr {$xc - 0.5}] $y1 [expr {$xc + 0.5}] [expr {$track_y($bottom) - 0.4}]
-    via via4 $xc $track_y($bottom) metal5
-    land $bottom $xc
+    lassign [target $bottom b] ty key
+    rect metal5 [expr {$xc - 0.5}] $y1 [expr {$xc + 0.5}] [expr {$ty - 0.4}]
+    via via4 $xc $ty metal5
+    land $key $xc
 
     set xv [expr {$side > 0 ? $x1 - 1.2 : $x2 + 1.2}]
     set yv [expr {$y2 + 2.0}]
@@ -360,14 +398,12 @@ proc rise {net x y} {
     land $net $x
 }
 
-# lower row: input, delay line and buffer on the centre line, each latch
-# half mirrored about it, with its low-domain capacitors at the ends
+# lower row: the buffer on the centre line, each latch half mirrored about
+# it from the latch core outwards. The low domain keeps its PMOS in this
+# row too, so its nets rise only to the bottom of the channel. The input
+# inverter stands at the qb end and the delay line at the q end, beside
+# the kick NAND that takes most of its taps.
 lassign [centre a {
-    {xmn_inb 1 0.6 {D inb G in S vss} vss 1}
-    {xmn_dly1 0.5 0.6 {D dly1 G inb S vss} vss 1}
-    {xmn_dly2 0.5 0.6 {D dly2 G dly1 S vss} vss 1}
-    {xmn_dly3 0.5 1 {D dly3 G dly2 S vss} vss 1}
-    {xmn_dly4 0.5 0.6 {D dly4 G dly3 S vss} vss 1}
     {xmn_buf1 0.6 0.6 {D buf1 G q S vdd3} vss 1}
     {xmn_buf2 3 0.6 {D buf2 G buf1 S vdd3} vss 1}
     {xmn_buf3 3.5 0.6 {D0 gp G0 buf2 S1 vdd3 G1 buf2 D2 gp} vss 2}
@@ -380,10 +416,14 @@ set x [nmos xmn_cas_qb $x 1 1 0.6 {D casc_qb G vdd3 S foot_qb}]
 set x [nmos xmn_in_qb $x 1 0.5 1.8 {D foot_qb G in S vss}]
 set x [nmos xmn_kqb1 $x 1 2 0.6 {D kick_qb G inb S kick_qb_s}]
 set x [nmos xmn_kqb2 $x 1 2 0.6 {D kick_qb_s G dly3 S vss}]
+set x [pmos xmp_kqb2 $x 1 0.5 0.5 {D kick_qb G inb S vdd3} vdd3 1 a]
+set x [pmos xmp_kqb1 $x 1 0.5 1 {D kick_qb G dly3 S vdd3} vdd3 1 a]
 set x [mim_low xc_foot_qb $x 1 2.3 foot_qb vss]
 set x [mim_low xc_kqb $x 1 4.1 kick_qb vss]
-set x [mim_low xc_dly3 $x 1 4 dly3 vss]
-set x [mim_low xc_dly4 $x 1 3.7 dly4 vss]
+set x [expr {$x + $gap}]
+set x [nmos xmn_inb $x 1 1 0.6 {D inb G in S vss}]
+set x [pmos xmp_inb $x 1 2 0.5 {D inb G in S vdd3} vdd3 1 a]
+set x [mim_low xc_in $x 1 4.5 in vss]
 
 set x [expr {$left - $gap}]
 set x [nmos xmn_clamp_q $x -1 3 0.6 {D q G qb S vdd3}]
@@ -392,20 +432,24 @@ set x [nmos xmn_cas_q $x -1 1 0.6 {D casc_q G vdd3 S foot_q}]
 set x [nmos xmn_in_q $x -1 0.5 1.8 {D foot_q G inb S vss}]
 set x [nmos xmn_kq1 $x -1 2 0.6 {D kick_q G dly1 S kick_q_s}]
 set x [nmos xmn_kq2 $x -1 2 0.6 {D kick_q_s G dly4 S vss}]
+set x [pmos xmp_kq2 $x -1 0.5 0.5 {D kick_q G dly1 S vdd3} vdd3 1 a]
+set x [pmos xmp_kq1 $x -1 0.5 1 {D kick_q G dly4 S vdd3} vdd3 1 a]
 set x [mim_low xc_foot_q $x -1 2.3 foot_q vss]
 set x [mim_low xc_kq $x -1 4.1 kick_q vss]
-set x [mim_low xc_dly2 $x -1 5.4 dly2 vss]
-set x [mim_low xc_dly1 $x -1 2.3 dly1 vss]
-set x [mim_low xc_in $x -1 4.5 in vss]
+set x [expr {$x - $gap}]
+set x [nmos xmn_dly1 $x -1 0.5 0.6 {D dly1 G inb S vss}]
+set x [pmos xmp_dly1 $x -1 1 0.5 {D dly1 G inb S vdd3} vdd3 1 a]
+set x [nmos xmn_dly2 $x -1 0.5 0.6 {D dly2 G dly1 S vss}]
+set x [pmos xmp_dly2 $x -1 1 0.5 {D dly2 G dly1 S vdd3} vdd3 1 a]
+set x [nmos xmn_dly3 $x -1 0.5 1 {D dly3 G dly2 S vss}]
+set x [pmos xmp_dly3 $x -1 1 1 {D dly3 G dly2 S vdd3} vdd3 1 a]
+set x [nmos xmn_dly4 $x -1 0.5 0.6 {D dly4 G dly3 S vss}]
+set x [pmos xmp_dly4 $x -1 1 0.5 {D dly4 G dly3 S vdd3} vdd3 1 a]
 
-# upper row: the same on the centre line, then each half's latch, kick
-# NAND, kick path and divider
+# upper row: the same, with each half's latch and kick PMOS, divider top,
+# kick path and divider foot, and the delay line's capacitors, which the
+# lower row has no room for
 lassign [centre b {
-    {xmp_inb 2 0.5 {D inb G in S vdd3} vdd3 1}
-    {xmp_dly1 1 0.5 {D dly1 G inb S vdd3} vdd3 1}
-    {xmp_dly2 1 0.5 {D dly2 G dly1 S vdd3} vdd3 1}
-    {xmp_dly3 1 1 {D dly3 G dly2 S vdd3} vdd3 1}
-    {xmp_dly4 1 0.5 {D dly4 G dly3 S vdd3} vdd3 1}
     {xmp_buf1 1 0.5 {D buf1 G q S vhv} vhv 1}
     {xmp_buf2 1 0.5 {D buf2 G buf1 S vhv} vhv 1}
     {xmp_buf3 5 0.5 {D0 gp G0 buf2 S1 vhv G1 buf2 D2 gp} vhv 2}
@@ -413,25 +457,25 @@ lassign [centre b {
 
 set x [expr {$right + $gap}]
 set x [pmos xmp_qb $x 1 0.5 1 {D qb G q S vhv} vhv]
-set x [pmos xmp_kqb2 $x 1 0.5 0.5 {D kick_qb G inb S vdd3} vdd3]
-set x [pmos xmp_kqb1 $x 1 0.5 1 {D kick_qb G dly3 S vdd3} vdd3]
 set x [pmos xmp_kick_qb $x 1 4 0.5 {D qb G kgate_qb S vhv} vhv]
-set x [mim xc_kick_qb $x 1 5.77 kgate_qb kick_qb]
-set x [rhigh xr_kick_qb $x 1 6 kgate_qb vhv]
 set x [mim xc_up_qb $x 1 5.48 bias_qb qb]
 set x [rhigh xr_up_qb $x 1 8 qb bias_qb]
+set x [mim xc_kick_qb $x 1 5.77 kgate_qb kick_qb]
+set x [rhigh xr_kick_qb $x 1 6 kgate_qb vhv]
 set x [rhigh xr_dn_qb $x 1 12 bias_qb vdd3]
 
 set x [expr {$left - $gap}]
 set x [pmos xmp_q $x -1 0.5 1 {D q G qb S vhv} vhv]
-set x [pmos xmp_kq2 $x -1 0.5 0.5 {D kick_q G dly1 S vdd3} vdd3]
-set x [pmos xmp_kq1 $x -1 0.5 1 {D kick_q G dly4 S vdd3} vdd3]
 set x [pmos xmp_kick_q $x -1 4 0.5 {D q G kgate_q S vhv} vhv]
-set x [mim xc_kick_q $x -1 5.77 kgate_q kick_q]
-set x [rhigh xr_kick_q $x -1 6 kgate_q vhv]
 set x [mim xc_up_q $x -1 5.48 bias_q q]
 set x [rhigh xr_up_q $x -1 8 q bias_q]
+set x [mim xc_kick_q $x -1 5.77 kgate_q kick_q]
+set x [rhigh xr_kick_q $x -1 6 kgate_q vhv]
 set x [rhigh xr_dn_q $x -1 12 bias_q vdd3]
+set x [mim xc_dly1 $x -1 2.3 dly1 vss]
+set x [mim xc_dly2 $x -1 5.4 dly2 vss]
+set x [mim xc_dly3 $x -1 4 dly3 vss]
+set x [mim xc_dly4 $x -1 3.7 dly4 vss]
 
 # tracks, each as long as the verticals that land on it
 # shields across the whole channel, tied to VSS by a Metal3 riser at each end
@@ -458,8 +502,21 @@ foreach net [concat $tracks kgate_q kgate_qb] {
         [expr {$x2 + 0.3}] [expr {$track_y($net) + $half}]
 }
 
-# ports, labelled on their tracks on the centre line, over the buffer that
-# draws the rails' peak current
+# each latch node crosses the channel once, on Metal3 above its clamp drain
+foreach {net clamp} {q xmn_clamp_q qb xmn_clamp_qb} {
+    set x [lindex [label_point $clamp D] 0]
+    rect metal3 [expr {$x - 0.1}] [expr {$strap_y($net,a) - 0.4}] [expr {$x + 0.1}] [expr {$strap_y($net,b) + 0.4}]
+    via via3 $x $strap_y($net,b) metal3
+    land $net,b $x
+    foreach row {a b} {
+        lassign $span($net,$row) x1 x2
+        rect metal4 [expr {$x1 - 0.3}] [expr {$strap_y($net,$row) - 0.2}] \
+            [expr {$x2 + 0.3}] [expr {$strap_y($net,$row) + 0.2}]
+    }
+}
+
+# ports, labelled on their tracks over the buffer that draws the rails'
+# peak current, VSS on the centre line and IN at the inner end of its track
 set order 1
 foreach net {in gp vhv vdd3 vss} {
     lassign $span($net) x1 x2
