@@ -56,6 +56,9 @@ build/crossed/%.txt: FORCE
 
 FORCE:
 
+crossed_table:
+	python3 -m kistack.results --crossed build/crossed $(CROSSED) doc/crossed_corners.rst
+
 # every bench on the schematics, for the side-by-side tables
 schematic:
 	signoff sim $(CONFIG) pulse ramp parked mismatch driver fls --schematic --out build/signoff/kistack.schematic

@@ -184,20 +184,20 @@ def summary_table(rows, runs, pending):
     return lines
 
 
-def corner_table(rows, run, pending):
+def corner_table(rows, run, pending, corners=CORNERS):
     """reStructuredText: each row at each corner, for one run."""
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    head = ["Row", *CORNERS, "Limit", "Status"]
+    head = ["Row", *corners, "Limit", "Status"]
     body = [head]
     for row in rows:
         by_where = run.values.get(row.name)
         if not by_where:
             continue
         cells = [f"{row.about} ({row.name})"]
-        for corner in CORNERS:
+        for corner in corners:
             values = by_where.get(corner)
             cells.append(number(worst({corner: values}, row)[1], row) if values else "")
-        extra = sorted(set(by_where) - set(CORNERS))
+        extra = sorted(set(by_where) - set(corners))
         for where in extra:
             cells[0] += f", {where}: {number(worst({where: by_where[where]}, row)[1], row)}"
         body.append(cells + [limit(row), status(by_where, row, pending)])
@@ -233,7 +233,34 @@ def revision():
         raise ResultsError("the revision cannot be named: git rev-parse failed") from None
 
 
+def crossed(folder, config, path):
+    """One table of every row at the configuration's own corners, from the
+    runs of make crossed, each in folder/BENCH.CORNER."""
+    corners = [corner["name"] for corner in read_toml(config).get("corner", [])]
+    values, netlists = {}, {}
+    runs = sorted(name for name in os.listdir(folder) if os.path.isdir(os.path.join(folder, name)))
+    if not runs:
+        raise ResultsError(f"{folder}: no runs")
+    for name in runs:
+        found, kinds = read_values(os.path.join(folder, name))
+        netlists.update(kinds)
+        for row, by_where in found.items():
+            for where, numbers in by_where.items():
+                values.setdefault(row, {}).setdefault(where, []).extend(numbers)
+    text = ["", f"From `make crossed` on the sources of revision {revision()}: "
+            f"{', '.join(runs)}.", "",
+            *corner_table(read_rows(config), Run("crossed", values, netlists), set(), corners), ""]
+    replace_block(path, "crossed", text, lambda line: f".. {line}",
+                  generator="kistack/results.py, make crossed_table")
+    print(f"kistack.results: {path} written")
+    return 0
+
+
 def main(arguments):
+    if arguments[:1] == ["--crossed"]:
+        if len(arguments) != 4:
+            raise ResultsError("usage: python3 -m kistack.results --crossed FOLDER CONFIG FILE")
+        return crossed(*arguments[1:])
     schematic = None
     if arguments[:1] == ["--schematic"]:
         if len(arguments) < 2:

@@ -104,3 +104,21 @@ def test_block_without_markers_fails(tmp_path):
     path.write_text("<!-- results: begin kistack_fls -->\n<!-- results: end kistack_fls -->\n")
     with pytest.raises(ResultsError, match="results: begin kistack'"):
         replace_block(str(path), "kistack", ["new"], lambda text: text)
+
+
+def test_crossed_table_gathers_every_run_at_the_configuration_corners(tmp_path, monkeypatch):
+    from kistack import results
+    monkeypatch.setattr(results, "revision", lambda: "abc1234")
+    config = tmp_path / "crossed.toml"
+    config.write_text('[[corner]]\nname = "ss_cold_high"\n[[corner]]\nname = "ff_hot_low"\n'
+                      '[[spec]]\nname = "stress"\nfigure = "b.s"\nmax = 3.6\nunit = "V"\n')
+    for run, corner, value in (("b.ss_cold_high", "ss_cold_high", 3.5), ("b.ff_hot_low", "ff_hot_low", 3.7)):
+        write_values(tmp_path / "runs" / run, f"row,where,value,unit,netlist\nstress,{corner},{value},V,schematic\n")
+    page = tmp_path / "crossed.rst"
+    page.write_text(".. results: begin crossed\n.. results: end crossed\n")
+
+    results.crossed(str(tmp_path / "runs"), str(config), str(page))
+    text = page.read_text()
+    assert "revision abc1234" in text and "b.ff_hot_low, b.ss_cold_high" in text
+    cells = [line.strip() for line in text.splitlines() if line.strip().startswith(("* -", "-"))]
+    assert cells[cells.index("* - stress (stress)") + 1:][:4] == ["- 3.5", "- 3.7", "- <= 3.6 V", "- missed"]
