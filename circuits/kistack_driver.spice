@@ -83,8 +83,8 @@ xmn_d3 d3 d2 vss vss sg13_hv_nmos w=0.5u l=0.6u $ minimum, delay set by xcd3
 xmp_d3 d3 d2 vdd3 vdd3 sg13_hv_pmos w=1u l=0.5u
 xmn_d4 ind d3 vss vss sg13_hv_nmos w=2u l=0.6u $ stiff, so the ncmd fall does not drag ind below vss
 xmp_d4 ind d3 vdd3 vdd3 sg13_hv_pmos w=4u l=0.5u
-xcd1 d1 vss cap_cmim w=11u l=11u $ 180 ff, about 1.5 ns of dead time on the falling edge at ff_cold
-xcd3 d3 vss cap_cmim w=11u l=11u $ as xcd1
+xcd1 d1 vss cap_cmim w=13.2u l=13.2u $ 260 ff, covers the drawn fls at ff_hot with 0.6 ns to spare
+xcd3 d3 vss cap_cmim w=13.2u l=13.2u $ as xcd1
 xcind ind vss cap_cmim w=8.2u l=8.2u $ 100 ff against the channel of xmp_nb as ncmd falls
 
 * ncmd = not (in or ind), so its rise waits tbbm for ind

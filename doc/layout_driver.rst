@@ -43,7 +43,7 @@ A p+ ring tied to VSS surrounds the first two rows and their channels, so the st
 
 Each arm of a top-gate divider is a chain of equal rhigh units (0.5 um by 13.5 um), all drawn side by side in one orientation, so the ratio of 2 to 3 units holds over process. The units are 1.25 um apart, because the EXTBlock that the fix-up adds around each one needs 0.31 um of space.
 
-Ports are labelled on metal of the top cell: the signals on their metal4 tracks, and OUT, VHV, VDD3 and VSS on the topmetal2 strap of the channel that carries their largest current (OUT and VSS on the channel of the NMOS stack, VHV and VDD3 on that of the PMOS stack). The block measures 149 um by 229 um (``kistack_driver.area_um2`` = 34,117 um2), against the plan's 0.02 mm2 for the driver and the FLS together. The MIM capacitors alone take 3,640 um2, and most of the rest is channel height and the rails and spines at the two edges.
+Ports are labelled on metal of the top cell: the signals on their metal4 tracks, and OUT, VHV, VDD3 and VSS on the topmetal2 strap of the channel that carries their largest current (OUT and VSS on the channel of the NMOS stack, VHV and VDD3 on that of the PMOS stack). The block measures 153 um by 232 um (``kistack_driver.area_um2`` = 35,597 um2), against the plan's 0.02 mm2 for the driver and the FLS together. The MIM capacitors alone take 3,744 um2, and most of the rest is channel height and the rails and spines at the two edges.
 
 Rail drops
 ----------

@@ -85,7 +85,7 @@ set rows {
         {xcon cap_cmim {w 5.77 l 5.77} {mn1_on vss}}
         {xcsm cap_cmim {w 3.65 l 3.65} {sm vss}}}}
     {1.5 {
-        {xcd1 cap_cmim {w 11 l 11} {d1 vss}}
+        {xcd1 cap_cmim {w 13.2 l 13.2} {d1 vss}}
         {xmn_d1 sg13_hv_nmos {w 0.5 l 0.6 nf 1} {d1 in vss vss}}
         {xmn_d2 sg13_hv_nmos {w 0.5 l 0.6 nf 1} {d2 d1 vss vss}}
         {xmn_d3 sg13_hv_nmos {w 0.5 l 0.6 nf 1} {d3 d2 vss vss}}
@@ -98,7 +98,7 @@ set rows {
         {xmp_d4 sg13_hv_pmos {w 4 l 0.5 nf 1} {ind d3 vdd3 vdd3}}
         {xmp_na sg13_hv_pmos {w 2 l 0.5 nf 1} {nm in vdd3 vdd3}}
         {xmp_nb sg13_hv_pmos {w 2 l 0.5 nf 1} {ncmd ind nm vdd3}}
-        {xcd3 cap_cmim {w 11 l 11} {d3 vss} 3.0}
+        {xcd3 cap_cmim {w 13.2 l 13.2} {d3 vss} 3.0}
         {xcind cap_cmim {w 8.2 l 8.2} {ind vss}}
         {xcncmd cap_cmim {w 3.65 l 3.65} {ncmd vss}}
         {xcnm cap_cmim {w 7.75 l 7.75} {nm vss}}}}
