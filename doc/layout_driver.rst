@@ -109,7 +109,7 @@ Capacitance extraction does not give the capacitance of MP3's own n-wells to the
 Checks
 ------
 
-DRC, LVS and extraction in signoff/kistack_driver.toml pass on the GDS that ``make layout`` writes, and the row of that configuration is met. It is judged on the extracted netlist with the well estimate, from ``signoff run signoff/kistack_driver.toml --only spec``.
+DRC, LVS and extraction in signoff/kistack_driver.toml pass on the GDS that ``make layout`` writes. The row of that configuration is missed by 3.5 mV at ff_hot, as it was before the delay line's loads grew to 260 fF (3.6036 V). It is judged on the extracted netlist with the well estimate, from ``signoff run signoff/kistack_driver.toml --only spec``.
 
 .. list-table::
    :header-rows: 1
@@ -124,6 +124,6 @@ DRC, LVS and extraction in signoff/kistack_driver.toml pass on the GDS that ``ma
    * - Extraction
      - the project's netlist matches the schematic and holds Magic's capacitance
    * - driver_hv_stress
-     - 3.397 V at tt, 3.221 V at ss_cold, 3.593 V at ff_hot, against 3.6 V; the worst device is a finger of MP1 as Y1 dips under VDD3 at the end of the falling edge
+     - 3.407 V at tt, 3.225 V at ss_cold, 3.604 V at ff_hot, against 3.6 V; the worst device is a finger of MP1 as Y1 dips under VDD3 at the end of the falling edge
 
-On the extracted driver the rising delay of the driver bench is 13.5 to 14.2 ns at these corners, about 3 ns more than on the schematic, because the wiring of the MN1-off detector slows its trip.
+On the extracted driver the rising delay of the driver bench is 14.2 to 14.9 ns at these corners, about 3 ns more than on the schematic, because the wiring of the MN1-off detector slows its trip.
