@@ -43,7 +43,7 @@ A p+ ring tied to VSS surrounds the first two rows and their channels, so the st
 
 Each arm of a top-gate divider is a chain of equal rhigh units (0.5 um by 13.5 um), all drawn side by side in one orientation, so the ratio of 2 to 3 units holds over process. The units are 1.25 um apart, because the EXTBlock that the fix-up adds around each one needs 0.31 um of space.
 
-Ports are labelled on metal of the top cell: the signals on their metal4 tracks, and OUT, VHV, VDD3 and VSS on the topmetal2 strap of the channel that carries their largest current (OUT and VSS on the channel of the NMOS stack, VHV and VDD3 on that of the PMOS stack). The block measures 149 um by 229 um (``kistack_driver.area_um2`` = 34,117 um2), against the plan's 0.02 mm2 for the driver and the FLS together. The MIM capacitors alone take 3,640 um2, and most of the rest is channel height and the rails and spines at the two edges.
+Ports are labelled on metal of the top cell: the signals on their metal4 tracks, and OUT, VHV, VDD3 and VSS on the topmetal2 strap of the channel that carries their largest current (OUT and VSS on the channel of the NMOS stack, VHV and VDD3 on that of the PMOS stack). The block measures 153 um by 232 um (``kistack_driver.area_um2`` = 35,597 um2), against the plan's 0.02 mm2 for the driver and the FLS together. The MIM capacitors alone take 3,744 um2, and most of the rest is channel height and the rails and spines at the two edges.
 
 Rail drops
 ----------
@@ -109,7 +109,7 @@ Capacitance extraction does not give the capacitance of MP3's own n-wells to the
 Checks
 ------
 
-DRC, LVS and extraction in signoff/kistack_driver.toml pass on the GDS that ``make layout`` writes, and the row of that configuration is met. It is judged on the extracted netlist with the well estimate, from ``signoff run signoff/kistack_driver.toml --only spec``.
+DRC, LVS and extraction in signoff/kistack_driver.toml pass on the GDS that ``make layout`` writes. The row of that configuration is missed by 3.5 mV at ff_hot, as it was before the delay line's loads grew to 260 fF (3.6036 V). It is judged on the extracted netlist with the well estimate, from ``signoff run signoff/kistack_driver.toml --only spec``.
 
 .. list-table::
    :header-rows: 1
@@ -124,6 +124,6 @@ DRC, LVS and extraction in signoff/kistack_driver.toml pass on the GDS that ``ma
    * - Extraction
      - the project's netlist matches the schematic and holds Magic's capacitance
    * - driver_hv_stress
-     - 3.397 V at tt, 3.221 V at ss_cold, 3.593 V at ff_hot, against 3.6 V; the worst device is a finger of MP1 as Y1 dips under VDD3 at the end of the falling edge
+     - 3.407 V at tt, 3.225 V at ss_cold, 3.604 V at ff_hot, against 3.6 V; the worst device is a finger of MP1 as Y1 dips under VDD3 at the end of the falling edge
 
-On the extracted driver the rising delay of the driver bench is 13.5 to 14.2 ns at these corners, about 3 ns more than on the schematic, because the wiring of the MN1-off detector slows its trip.
+On the extracted driver the rising delay of the driver bench is 14.2 to 14.9 ns at these corners, about 3 ns more than on the schematic, because the wiring of the MN1-off detector slows its trip.
