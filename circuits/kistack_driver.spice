@@ -14,7 +14,7 @@ xmp3 out g3p y2 y2 sg13_hv_pmos w=340u l=0.5u ng=68 $ as mp2
 
 * middle-node holds
 xmp4 x1 gn vdd3 vdd3 sg13_hv_pmos w=4u l=0.5u ng=1 $ holds x1 at vdd3 while mn1 is off
-xmn4 y1 gp vdd3 vss sg13_hv_nmos w=4u l=0.6u ng=1 $ holds y1 against leakage and xcy12; wider pulls current back from out in the dead time
+xmn4 y1 gp vdd3 vss sg13_hv_nmos w=6u l=0.6u ng=1 $ holds y1 against leakage and the fall of y2 through xcy12; at 4 um y1 dipped 138 mv under vdd3 at ff_hot, and near 10 um it pulls current back from out in the dead time
 xcx1 x1 vss cap_cmim w=18u l=18u $ 0.5 pF, absorbs the gn kick through mn1's overlap before mn1 conducts
 xcy1 y1 vhv cap_cmim w=18u l=18u $ 0.5 pF, the same for gp through mp1
 xcy12 y1 y2 cap_cmim w=14.1u l=14.1u $ 0.3 pf, y2 follows the first jump of y1 on the rising edge; more couples the falling y2 into y1 and overstresses mp1

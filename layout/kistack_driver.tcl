@@ -56,7 +56,7 @@ set rows {
         {mn3 sg13_hv_nmos {w 5 l 0.6 nf 24} {out g3n x2 vss}}
         {mn2 sg13_hv_nmos {w 5 l 0.6 nf 20} {x2 vdd3 x1 vss}}
         {mn1 sg13_hv_nmos {w 2.5 l 0.6 nf 16} {x1 gn vss vss}}
-        {mn4 sg13_hv_nmos {w 4 l 0.6 nf 1} {y1 gp vdd3 vss}}
+        {mn4 sg13_hv_nmos {w 6 l 0.6 nf 1} {y1 gp vdd3 vss}}
         {mn6 sg13_hv_nmos {w 6 l 0.6 nf 4} {g3p out vdd3 vss}}
         {mp4 sg13_hv_pmos {w 4 l 0.5 nf 1} {x1 gn vdd3 vdd3} 3.0}}}
     {3.0 {
