@@ -36,7 +36,7 @@ The sign-off run judges every row at the five corners (tt, ss_cold, ss_hot, ff_c
 
 ## Use
 
-The project needs ngspice, the IHP SG13G2 kit under `PDK_ROOT` and the `signoff` tool, which runs the benches at every corner and judges each figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice, Magic, a Python with the klayout module (`PYTHON_EXE`), the IHP SG13G2 kit under `PDK_ROOT` and the `signoff` tool, which runs the benches at every corner and judges each figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Set up, then run the main job, the pulse bench at the typical corner:
 
@@ -56,8 +56,9 @@ Run the tests of the measurement code:
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a file: kistack_driver, kistack_fls, kistack_sls, kistack_nchain, and the top kistack_pulser |
-| benches/ | ngspice decks: pulse, ramp, parked, mismatch, and the block benches driver, fls, sls, nchain |
-| kistack/ | raw-file reader, edge and dead-time measurement, device stress, and the post-processing that the benches call |
-| tests/ | pytest tests of kistack, with their inputs in tests/cases/ |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
-| doc/ | datasheet, design review, design notes, plots |
+| benches/ | ngspice decks: pulse, ramp, parked, mismatch, and the block benches driver, fls, fls_mismatch, sls, nchain |
+| layout/ | the Magic scripts that draw the driver and the FLS from the kit's generators, and the GDS fix-up of the resistor marker layers |
+| kistack/ | raw-file reader, edge and dead-time measurement, device stress, node kicks, the bench post-processing, the merging of extracted fingers and the results tables |
+| tests/ | pytest tests of kistack, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the configurations (the pulser, the drawn driver, the drawn FLS), the copies of the locked limits, the pending list, and in crossed/ the configuration of the crossed corners |
+| doc/ | datasheet, design review, kick budget, crossed corners, layout notes, design notes, plots and their generators |
