@@ -61,7 +61,7 @@ crossed_table:
 
 # every bench on the schematics, for the side-by-side tables
 schematic:
-	signoff sim $(CONFIG) pulse ramp parked mismatch driver fls --schematic --out build/signoff/kistack.schematic
+	signoff sim $(CONFIG) pulse ramp parked mismatch driver fls fls_mismatch sls nchain --schematic --out build/signoff/kistack.schematic
 
 # results tables of README.md and the datasheet, from the last runs of
 # make signoff, make schematic and signoff run on each drawn block

@@ -49,7 +49,7 @@ Run the tests of the measurement code:
 
 `make sim BENCH=driver CORNER=ff_cold` runs one bench at one corner, and `make signoff` runs everything. The decks are not complete ngspice decks on their own: they take the rails ({vdd}, {vlogic}, {vhv}), the corner's models and temperature, and the cells (schematic or extracted) from signoff, so they run through `make sim` or `signoff sim` and not through bare ngspice.
 
-`make layout` draws the driver and the FLS into build/gds/ with Magic. `make crossed` runs each block's bench at the crossed corners, outside the sign-off. `make schematic` reruns every bench on the schematics, and `make results` then rewrites the results tables of this file and of the datasheet from the last runs. `make kicks` and `python3 doc/plots/plot_pulse.py` (with matplotlib) redraw the plots.
+`make layout` draws the driver and the FLS into build/gds/ with Magic. `make crossed` runs each block's bench at the crossed corners, outside the sign-off. `make schematic` reruns every bench on the schematics, and `make results` then rewrites the results tables of this file and of the datasheet from the last runs. `make kicks`, `python3 doc/plots/plot_pulse.py` (with matplotlib) and `$PYTHON_EXE doc/plots/plot_layout.py` redraw the plots.
 
 ## Layout of the repository
 
