@@ -174,7 +174,7 @@ def summary_table(rows, runs, pending):
             by_where = run.values.get(row.name)
             if by_where:
                 where, value = worst(by_where, row)
-                cells += [f"{number(value, row)} ({run.netlists[row.name]})", where]
+                cells += [number(value, row), where]
             else:
                 cells += ["not run", ""]
         main = runs[0].values.get(row.name)
@@ -223,6 +223,20 @@ def replace_block(path, name, text, comment, generator="kistack/results.py, make
     lines[starts[0]:ends[0] + 1] = block
     with open(path, "w") as file:
         file.write("\n".join(lines))
+
+
+def netlists(config):
+    """Which cells the configuration simulates from their drawn layouts."""
+    settings = read_toml(config)
+    library = settings.get("library", {})
+    drawn = [cell["name"] for cell in settings.get("cell", []) if cell.get("layout")]
+    if library.get("layout"):
+        drawn = library.get("cells", [])
+    others = [cell for cell in library.get("cells", []) if cell not in drawn]
+    if not drawn:
+        return "every cell from its schematic"
+    text = f"{', '.join(drawn)} from the extracted layout"
+    return text + (f", {', '.join(others)} from the schematic" if others else "")
 
 
 def revision():
@@ -280,7 +294,7 @@ def main(arguments):
         runs.append(Run("Schematic", *read_values(schematic)))
 
     source = (f"From `signoff run {config}` on the sources of revision {commit} "
-              f"(verdict {report['verdict']})")
+              f"(verdict {report['verdict']}; {netlists(config)})")
     if schematic:
         source += (f", and the schematic column from `signoff sim {config} ... --schematic` "
                    "on the same sources")
