@@ -78,7 +78,7 @@ xr_kick_qb kgate_qb vhv vss rhigh w=0.5u l=33.2u b=5 $ as xr_kick_q
 * buffer
 xmp_buf1 buf1 q vhv vhv sg13_hv_pmos w=1u l=0.5u $ small load on the latch node
 xmn_buf1 buf1 q vdd3 vss sg13_hv_nmos w=0.6u l=0.6u $ small load on the latch node
-xmp_buf2 buf2 buf1 vhv vhv sg13_hv_pmos w=1u l=0.5u $ slow rise, so the channel charge of the last pmos does not lift gp above vhv
+xmp_buf2 buf2 buf1 vhv vhv sg13_hv_pmos w=2u l=0.5u $ holds buf2 at vhv while buf1 rises into it through 8 fF of drawn wiring, yet slow enough that the last pmos's channel charge leaves gp near vhv
 xmn_buf2 buf2 buf1 vdd3 vss sg13_hv_nmos w=3u l=0.6u $ fast fall, gp's rise ends mp1's current ahead of the nmos stack
 xmp_buf3 gp buf2 vhv vhv sg13_hv_pmos w=10u l=0.5u ng=2 $ mp1 gate and wire, about 0.2 pF, in 0.5 ns at tt
 xmn_buf3 gp buf2 vdd3 vss sg13_hv_nmos w=7u l=0.6u ng=2 $ body effect from vdd3, sized to match the pmos edge

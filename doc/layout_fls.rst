@@ -51,6 +51,8 @@ Rails and the buffer
 
 VSS, VDD3 and VHV run in the channel on 2 um Metal4 tracks and GP on a 1 um track. Each port label of VDD3, VHV and GP stands over the source or drain of the last buffer stage, which draws the rails' peak current. VSS is labelled on the centre line and IN at the inner end of its track. The last stage's two gates are bridged above the fingers and leave beside its ring, so that its source and drains reach their tracks on 0.62 um verticals with a column of cuts along each finger.
 
+The middle stage's PMOS is 2 um wide. Its drain takes 8.0 fF of wiring from buf1, whose rise at the start of the GP rise lifted buf2 140 mV above VHV through a 1 um PMOS and put up to 3.605 V on the last buffer NMOS at ff_cold. The 2 um PMOS holds buf2 to 115 mV above VHV at ff_cold. The figures and runs are in the note on the buffer node kicked above VHV.
+
 The FLS bench at ff_cold (``signoff sim signoff/kistack.toml fls --corner ff_cold``, schematic) gives peak currents of 2.62 mA from VHV as GP rises and 1.89 mA into VDD3 as GP falls. With the kit's Magic extraction values (Metal3 to Metal5 0.088 to 0.103 Ohm per square, 9 to 20 Ohm per cut), the path from the VHV label to the buffer PMOS source is 4.6 to 9.2 Ohm, almost all of it in the cuts, and the path from the VDD3 label to the buffer NMOS source, which crosses most of the channel and the straps under it, is 6.2 to 9.7 Ohm. The local drop at the buffer's source is therefore 12 to 24 mV on VHV and 12 to 18 mV on VDD3 for the duration of a GP edge. It is not in the extracted netlist, whose extraction is capacitance only, so it is not covered by the stress rows, and it comes off the 135 mV margin of the buffer and of MP1 while GP moves.
 
 Sizes set by the layout
@@ -73,25 +75,25 @@ The locked row fls_hv_stress runs the FLS bench on the extracted FLS, capacitanc
      - fls_hv_stress (limit 3.6 V)
      - junction, extracted (limit 0.3 V)
    * - tt
-     - 4.69 and 4.38 ns
+     - 4.52 and 4.39 ns
      - 2.65 and 2.28 ns
-     - -0.31 ns
-     - 3.449 V
-     - 0.149 V
+     - -0.13 ns
+     - 3.421 V
+     - 0.121 V
    * - ss_cold
-     - 4.39 and 4.03 ns
+     - 4.21 and 4.07 ns
      - 2.52 and 2.13 ns
-     - -0.36 ns
-     - 3.299 V
-     - 0.164 V
+     - -0.14 ns
+     - 3.266 V
+     - 0.131 V
    * - ff_hot
-     - 5.53 and 5.22 ns
+     - 5.34 and 5.22 ns
      - 3.01 and 2.61 ns
-     - -0.31 ns
-     - 3.590 V
-     - 0.118 V
+     - -0.12 ns
+     - 3.560 V
+     - 0.095 V
 
-The wiring comes to 762 fF. The latch nodes carry 28 fF (q) and 26 fF (qb) against 52 to 62 fF on the earlier floorplan, which ran them along the channel. The extracted FLS is still 1.9 to 2.6 ns slower than the schematic. At tt the GP rise spends 0.83 ns from PCMD to the kick gate (0.32 ns on the schematic), 2.40 ns from the kick to the latch flip (1.33 ns) and 1.15 ns in the buffer (0.62 ns). The flip is set by the level current, which discharges q against its devices and wiring, and inb, which gates that current, carries 50 fF of wiring. The extra delay of the GP rise is larger than the schematic's break-before-make margin on the falling output edge (0.66 ns at ff_cold and 0.80 ns at ff_hot in the pulse bench), so the falling edge's TBBM does not cover the drawn floating path. No pulse bench has been run on the extracted FLS. At ff_hot fls_hv_stress is 3.590 V, set by the last buffer NMOS's gate to source as GP rises (5206.0 ns), which leaves 10 mV of the limit. The floorplans and kicks that were tried are recorded in the note on the drawn shifter's wiring load.
+The wiring comes to 762 fF. The latch nodes carry 28 fF (q) and 26 fF (qb) against 52 to 62 fF on the earlier floorplan, which ran them along the channel. The extracted FLS is still 1.7 to 2.6 ns slower than the schematic. The schematic delays were taken with a 1 um buf2 PMOS, and the 2 um PMOS shortens the falling GP delay of the extracted FLS by 0.17 to 0.19 ns. At tt the GP rise spends 0.83 ns from PCMD to the kick gate (0.32 ns on the schematic), 2.40 ns from the kick to the latch flip (1.33 ns) and 1.15 ns in the buffer (0.62 ns). The flip is set by the level current, which discharges q against its devices and wiring, and inb, which gates that current, carries 50 fF of wiring. The extra delay of the GP rise is larger than the schematic's break-before-make margin on the falling output edge (0.66 ns at ff_cold and 0.80 ns at ff_hot in the pulse bench), so the falling edge's TBBM does not cover the drawn floating path. No pulse bench has been run on the extracted FLS. At ff_hot fls_hv_stress is 3.560 V, set by the last buffer NMOS's gate to drain as buf2 is kicked at the start of a GP rise (6790.0 ns). The floorplans and kicks that were tried are recorded in the note on the drawn shifter's wiring load.
 
 Checks
 ------

@@ -451,7 +451,7 @@ set x [pmos xmp_dly4 $x -1 1 0.5 {D dly4 G dly3 S vdd3} vdd3 1 a]
 # lower row has no room for
 lassign [centre b {
     {xmp_buf1 1 0.5 {D buf1 G q S vhv} vhv 1}
-    {xmp_buf2 1 0.5 {D buf2 G buf1 S vhv} vhv 1}
+    {xmp_buf2 2 0.5 {D buf2 G buf1 S vhv} vhv 1}
     {xmp_buf3 5 0.5 {D0 gp G0 buf2 S1 vhv G1 buf2 D2 gp} vhv 2}
 }] left right
 
