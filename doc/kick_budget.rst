@@ -16,4 +16,4 @@ The plot below gives each node's worst excursion in the pulse bench at both fast
 .. kicks: begin
 .. kicks: end
 
-Two nodes are known to exceed the budget. The FLS latch's low node rests 66 to 71 mV below VDD3, which is the static drop of its clamp NMOS carrying the level branch current and is within the 0.1 V that the architecture allows the clamp. The FLS input PCMD is kicked by the driver's PCMD gate. The trigger phases a and ab are lv nodes on VDDL and are held by the lv row instead, whose analysis is in the note on the trigger phases.
+Some nodes are known to exceed the budget, as the table shows. The FLS latch's low node rests 66 to 71 mV below VDD3, which is the static drop of its clamp NMOS carrying the level branch current and is within the 0.1 V that the architecture allows the clamp. In the drawn FLS, buf2 is kicked above VHV by buf1 through 8 fF of wiring (115 mV at ff_cold after its PMOS was widened to 2 um, note on the buffer kick in the drawn FLS), and kick_q rises 66 mV above VDD3. These excursions stay within the stress rows, which are met, but they are over the rule and are left for the next revision of the FLS layout. The trigger phases a and ab are lv nodes on VDDL and are held by the lv row instead, whose analysis is in the note on the trigger phases.

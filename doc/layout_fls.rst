@@ -93,7 +93,7 @@ The locked row fls_hv_stress runs the FLS bench on the extracted FLS, capacitanc
      - 3.560 V
      - 0.095 V
 
-The wiring comes to 762 fF. The latch nodes carry 28 fF (q) and 26 fF (qb) against 52 to 62 fF on the earlier floorplan, which ran them along the channel. The extracted FLS is still 1.7 to 2.6 ns slower than the schematic. The schematic delays were taken with a 1 um buf2 PMOS, and the 2 um PMOS shortens the falling GP delay of the extracted FLS by 0.17 to 0.19 ns. At tt the GP rise spends 0.83 ns from PCMD to the kick gate (0.32 ns on the schematic), 2.40 ns from the kick to the latch flip (1.33 ns) and 1.15 ns in the buffer (0.62 ns). The flip is set by the level current, which discharges q against its devices and wiring, and inb, which gates that current, carries 50 fF of wiring. The extra delay of the GP rise is larger than the schematic's break-before-make margin on the falling output edge (0.66 ns at ff_cold and 0.80 ns at ff_hot in the pulse bench), so the falling edge's TBBM does not cover the drawn floating path. No pulse bench has been run on the extracted FLS. At ff_hot fls_hv_stress is 3.560 V, set by the last buffer NMOS's gate to drain as buf2 is kicked at the start of a GP rise (6790.0 ns). The floorplans and kicks that were tried are recorded in the note on the drawn shifter's wiring load.
+The wiring comes to 762 fF. The latch nodes carry 28 fF (q) and 26 fF (qb) against 52 to 62 fF on the earlier floorplan, which ran them along the channel. The extracted FLS is still 1.7 to 2.6 ns slower than the schematic. The schematic delays were taken with a 1 um buf2 PMOS, and the 2 um PMOS shortens the falling GP delay of the extracted FLS by 0.17 to 0.19 ns. At tt the GP rise spends 0.83 ns from PCMD to the kick gate (0.32 ns on the schematic), 2.40 ns from the kick to the latch flip (1.33 ns) and 1.15 ns in the buffer (0.62 ns). The flip is set by the level current, which discharges q against its devices and wiring, and inb, which gates that current, carries 50 fF of wiring. The extra delay of the GP rise is larger than the schematic's break-before-make margin on the falling output edge (0.66 ns at ff_cold and 0.80 ns at ff_hot in the pulse bench), so the driver's TBBM was lengthened for the drawn floating path (note on TBBM and the drawn FLS). With both blocks drawn, the pulse bench gives a falling dead time of 1.92 ns at ff_cold and 2.18 ns at ff_hot (`signoff sim signoff/kistack.toml pulse --corner ff_cold --out build/y/pulse_ff_cold`, and the same at ff_hot, before the buf2 PMOS was widened). At ff_hot fls_hv_stress is 3.560 V, set by the last buffer NMOS's gate to drain as buf2 is kicked at the start of a GP rise (6790.0 ns). The floorplans and kicks that were tried are recorded in the note on the drawn shifter's wiring load.
 
 Checks
 ------
