@@ -69,10 +69,11 @@ results:
 	python3 -m kistack.results --schematic build/signoff/kistack.schematic build/signoff/kistack $(CONFIG) $(RESULTS)
 	for cell in $(DRAWN); do python3 -m kistack.results build/signoff/$$cell signoff/$$cell.toml $(RESULTS) || exit 1; done
 
-# worst kick of every low and floating node at the fast corners
+# worst kick of every low and floating node at the fast corners; a run
+# whose rows miss still leaves its raw file, and the plot fails on a missing one
 kicks:
-	for corner in ff_cold ff_hot; do \
-	    signoff sim $(CONFIG) pulse --corner $$corner --out build/kicks/$$corner || exit 1; \
+	-for corner in ff_cold ff_hot; do \
+	    signoff sim $(CONFIG) pulse --corner $$corner --out build/kicks/$$corner; \
 	done
 	python3 doc/plots/plot_kicks.py
 

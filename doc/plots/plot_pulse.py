@@ -33,7 +33,7 @@ def main():
     whole.set_xlim(300, 2850)
     edges.set_xlim(1190, 1240)
     edges.set_title("rising edge", fontsize=9)
-    whole.set_title("pulse bench, tt, schematic, CMUT 15 pF || 80 kOhm", fontsize=9)
+    whole.set_title("pulse bench, tt, drawn driver and FLS extracted, CMUT 15 pF || 80 kOhm", fontsize=9)
     whole.legend(loc="upper right", fontsize=7)
     figure.tight_layout()
     figure.savefig(OUTPUT, dpi=90)
