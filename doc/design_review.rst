@@ -115,13 +115,13 @@ The first cut of every block was reviewed on its netlists, the pulse and driver 
    * - F8
      - The rise time misses the stretch row at ss_hot (18.0 ns against 15 ns).
      - minor
-     - Two recorded attempts. Wider MP2 and MP3 alone gave 17.06 ns and put MP1 at 3.611 V. MP1 of 80 um, MP2 and MP3 of 340 um, G3P resting at 0.4 VDD3 and xcy12 of 0.3 pF give 12.99 ns (pulse bench at ss_hot, schematic).
+     - Two recorded attempts. Wider MP2 and MP3 alone gave 17.06 ns and put MP1 at 3.611 V. MP1 of 80 um, MP2 and MP3 of 340 um, G3P resting at 0.4 VDD3 and xcy12 of 0.3 pF give 12.99 ns (pulse bench at ss_hot, schematic) and 13.2 ns on the drawn blocks (sign-off run).
      - Stretch row rise_time_stretch at every corner.
    * - F9
      - No row holds the dead times, and the PCMD gate trips at GN near 1.7 V, so the rising edge's break-before-make is a race.
      - minor
-     - GN reaches the PCMD gate through a Schmitt detector whose output rises at GN of 0.23 to 0.33 V, below MN1's threshold (0.42 to 0.67 V) at every corner. TBBM's MIM loads went from 122 to 180 fF.
-     - Project rows dead_rise and dead_fall at every corner (minimum 0.5 ns). The driver bench prints mn1_vth_v and gn_trip_v.
+     - GN reaches the PCMD gate through a Schmitt detector whose output rises at GN of 0.23 to 0.33 V, below MN1's threshold (0.42 to 0.67 V) at every corner. TBBM's MIM loads went from 122 to 180 fF on the schematic, and to 260 fF once the drawn FLS proved slower than its schematic (note on TBBM and the drawn FLS).
+     - Project rows dead_rise and dead_fall at every corner (minimum 0.5 ns), met with at least 5.78 and 1.90 ns (ff_cold) in the sign-off run on the drawn blocks. The driver bench prints mn1_vth_v and gn_trip_v.
    * - F10
      - MP3's own N-well puts about 45 fF from Y2 to the substrate, which capacitance extraction does not give.
      - minor
