@@ -29,6 +29,10 @@ def value(text):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
+def is_mos(words):
+    return len(words) > 5 and words[0].lower().startswith("x") and words[5] in MOS
+
+
 def parse(line):
     words = line.split()
     positional = [word for word in words if "=" not in word]
@@ -48,7 +52,7 @@ def merge(lines):
         words = line.split()
         if words and words[0].lower() in (".subckt", ".ends"):
             subcircuit = words[1] if words[0].lower() == ".subckt" and len(words) > 1 else None
-        if not words or not words[0].lower().startswith("x") or len(words) < 6 or words[5] not in MOS:
+        if not is_mos(words):
             result.append(line)
             continue
         name, drain, gate, source, bulk, model, parameters = parse(line)
@@ -92,8 +96,8 @@ def main(arguments):
         return 1
     with open(path, "w") as file:
         file.write("\n".join(merged))
-    before = sum(1 for line in lines if len(line.split()) > 5 and line.split()[5] in MOS)
-    after = sum(1 for line in merged if len(line.split()) > 5 and line.split()[5] in MOS)
+    before = sum(1 for line in lines if is_mos(line.split()))
+    after = sum(1 for line in merged if is_mos(line.split()))
     print(f"kistack.parallel: {path}: {before} fingers merged into {after} MOS devices")
     return 0
 

@@ -251,19 +251,19 @@ def crossed(folder, config, path):
     """One table of every row at the configuration's own corners, from the
     runs of make crossed, each in folder/BENCH.CORNER."""
     corners = [corner["name"] for corner in read_toml(config).get("corner", [])]
-    values, netlists = {}, {}
+    values, kinds = {}, {}
     runs = sorted(name for name in os.listdir(folder) if os.path.isdir(os.path.join(folder, name)))
     if not runs:
         raise ResultsError(f"{folder}: no runs")
     for name in runs:
-        found, kinds = read_values(os.path.join(folder, name))
-        netlists.update(kinds)
+        found, labels = read_values(os.path.join(folder, name))
+        kinds.update(labels)
         for row, by_where in found.items():
             for where, numbers in by_where.items():
                 values.setdefault(row, {}).setdefault(where, []).extend(numbers)
     text = ["", f"From `make crossed` on the sources of revision {revision()}: "
             f"{', '.join(runs)}.", "",
-            *corner_table(read_rows(config), Run("crossed", values, netlists), set(), corners), ""]
+            *corner_table(read_rows(config), Run("crossed", values, kinds), set(), corners), ""]
     replace_block(path, "crossed", text, lambda line: f".. {line}",
                   generator="kistack/results.py, make crossed_table")
     print(f"kistack.results: {path} written")
