@@ -9,7 +9,7 @@ from kistack.netlist import flatten, read_netlist
 from kistack.raw import read_raw
 from kistack.stress import STRESS_FIGURES, device_stress, stress_figures
 
-RAILS = ("vhv", "vdd3", "vddl")
+RAILS = ("vhv10", "vhv", "vdd3", "vddl")
 
 
 class BenchError(Exception):
@@ -51,7 +51,10 @@ def average_power(raw):
             f"the run ends at {time[-1] * 1e9:.1f} ns, inside the last trigger period "
             f"(ends at {stop * 1e9:.1f} ns)")
 
-    power = -sum(raw.signal(rail) * raw.signal(f"i({rail})") for rail in RAILS)
+    present = [rail for rail in RAILS if f"i({rail})" in raw.index]
+    if "vdd3" not in present:
+        raise BenchError("the raw file has no rail currents, so power cannot be measured")
+    power = -sum(raw.signal(rail) * raw.signal(f"i({rail})") for rail in present)
     return window_mean(time, power, rises[0], min(stop, time[-1]))
 
 
@@ -68,27 +71,27 @@ def report_stress(raw, folder, figures=STRESS_FIGURES, under="", label=""):
     return chosen
 
 
-def report_dead_times(raw, prefix):
+def report_dead_times(raw, prefix, hv):
     margins = dead_times(raw.time, raw.signal(prefix + "gn"), raw.signal(prefix + "gp"),
-                         raw.signal("vdd3"), raw.signal("vhv"))
+                         raw.signal("vdd3"), raw.signal(hv))
     for name, values in margins.items():
         report(name, float(np.min(values)))
 
 
-def pulse(folder):
+def pulse(folder, hv):
     raw = read_raw(os.path.join(folder, "pulse.raw"))
     pulses = pulse_measurements(raw.time, raw.signal("out"), raw.signal("trig"),
-                                raw.signal("vddl"), raw.signal("vhv"))
+                                raw.signal("vddl"), raw.signal(hv))
     report("good_pulses_pct", good_pulses_pct(pulses))
     figures = {name: worst(pulses, name) for name in PULSE_FIGURES}
     for name, value in figures.items():
         report(name, value)
     report("power_mw", average_power(raw) * 1e3)
-    report_dead_times(raw, "xdut.")
+    report_dead_times(raw, "xdut.", hv)
     report_stress(raw, folder)
 
 
-def ramp(folder):
+def ramp(folder, hv):
     raw = read_raw(os.path.join(folder, "ramp.raw"))
     report_stress(raw, folder)
 
@@ -97,52 +100,54 @@ def ramp(folder):
     if start < time[0]:
         raise BenchError("the run is shorter than the 100 ns settling window")
     out = window_mean(time, np.abs(raw.signal("out")), start, time[-1])
-    rail = window_mean(time, raw.signal("vhv"), start, time[-1])
+    rail = window_mean(time, raw.signal(hv), start, time[-1])
     report("out_final_pct", 100 * out / rail)
 
 
-def parked(folder):
+def parked(folder, hv):
     raw = read_raw(os.path.join(folder, "parked.raw"))
     time = raw.time
     if time[-1] <= time[0]:
         raise BenchError("the run has no length")
-    current = window_mean(time, -raw.signal("i(vhv)"), 0.5 * (time[0] + time[-1]), time[-1])
+    current = window_mean(time, -raw.signal(f"i({hv})"), 0.5 * (time[0] + time[-1]), time[-1])
     report("hv_current_ua", current * 1e6)
 
 
-def mismatch(folder):
+def mismatch(folder, hv):
     raw = read_raw(os.path.join(folder, "mismatch.raw"))
     pulses = pulse_measurements(raw.time, raw.signal("out"), raw.signal("trig"),
-                                raw.signal("vddl"), raw.signal("vhv"))
+                                raw.signal("vddl"), raw.signal(hv))
     for name in ("delay_rise_ns", "delay_fall_ns"):
         report(name, worst(pulses, name))
 
 
 def block(bench, figures):
     """A block bench: the stress of the block under test, instance xdut, alone."""
-    def post(folder):
+    def post(folder, hv):
         raw = read_raw(os.path.join(folder, f"{bench}.raw"))
         report_stress(raw, folder, figures, under=DUT)
     return post
 
 
-def driver(folder):
+def driver(folder, hv):
     raw = read_raw(os.path.join(folder, "driver.raw"))
     vdd3 = raw.signal("vdd3")
     pulses = pulse_measurements(raw.time, raw.signal("out"), raw.signal("in3"), vdd3,
-                                raw.signal("vhv"))
+                                raw.signal(hv))
     for name in ("rise_ns", "fall_ns", "delay_rise_ns", "delay_fall_ns"):
         report(name, worst(pulses, name))
-    report_dead_times(raw, "")
+    report_dead_times(raw, "", hv)
+
+    stack = STACKS[hv]
 
     # top of the nmos stack at the end of each high phase
-    for node in ("g3n", "x2"):
+    for node in stack["top"]:
         values = np.real(raw.signal(DUT + node))
         ends = [value_at(raw.time, values, pulse["trigger_fall_ns"] * 1e-9) for pulse in pulses]
         report(f"{node}_high_v", min(ends))
 
     # top-gate bias range
-    for gate in ("g3n", "g3p"):
+    for gate in stack["gates"]:
         values = np.real(raw.signal(DUT + gate))
         report(f"{gate}_min_v", float(values.min()))
         report(f"{gate}_max_v", float(values.max()))
@@ -154,14 +159,19 @@ def driver(folder):
     # every stack device, for the edge-start cases
     for device in devices:
         name = device.name[len(DUT):]
-        if name in STACK:
+        if name in stack["devices"]:
             stress = device_stress(raw, device)["hv_stress_v"]
             report(f"{name[1:]}_peak_v", stress.value)
             print(f"{name[1:]}_peak_v at: {stress.pair} {stress.time * 1e9:.3f} ns")
 
 
 DUT = "xdut."
-STACK = ("xmn1", "xmn2", "xmn3", "xmp1", "xmp2", "xmp3")
+STACKS = {
+    "vhv": {"devices": ("xmn1", "xmn2", "xmn3", "xmp1", "xmp2", "xmp3"),
+            "top": ("g3n", "x2"), "gates": ("g3n", "g3p")},
+    "vhv10": {"devices": ("xmn1", "xmn2", "xmn3", "xmn4", "xmp1", "xmp2", "xmp3", "xmp4"),
+              "top": ("g4n", "x3"), "gates": ("g3n", "g4n", "g3p", "g4p")},
+}
 HV_FIGURES = ("hv_stress_v", "junction_forward_v")
 
 BENCHES = {"pulse": pulse, "driver": driver, "ramp": ramp, "parked": parked, "mismatch": mismatch,
@@ -170,10 +180,16 @@ BENCHES = {"pulse": pulse, "driver": driver, "ramp": ramp, "parked": parked, "mi
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m kistack.post {'|'.join(BENCHES)}", file=sys.stderr)
+    """python3 -m kistack.post BENCH [HV_RAIL]: the rail that OUT swings to,
+    vhv unless named (vhv10 for the 10 V pulser)."""
+    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m kistack.post {'|'.join(BENCHES)} [hv rail]", file=sys.stderr)
         return 2
     bench = arguments[0]
+    hv = arguments[1] if len(arguments) == 2 else "vhv"
+    if hv not in STACKS:
+        print(f"kistack.post {bench}: no HV rail {hv}, only {' or '.join(STACKS)}", file=sys.stderr)
+        return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print(f"kistack.post {bench}: SIGNOFF_DIR is not set", file=sys.stderr)
@@ -181,7 +197,7 @@ def main(arguments):
 
     # any failure ends the run with one line and no further figures
     try:
-        BENCHES[bench](folder)
+        BENCHES[bench](folder, hv)
     except Exception as error:
         message = " ".join(str(error).split())
         print(f"kistack.post {bench}: {message}", file=sys.stderr)
