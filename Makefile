@@ -1,4 +1,5 @@
 CONFIG ?= signoff/kistack.toml
+CONFIGS = signoff/kistack.toml signoff/kistack_driver.toml signoff/kistack_fls.toml signoff/kistack10.toml
 BENCH ?= pulse
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
@@ -15,6 +16,9 @@ RESULTS = README.md doc/datasheet.rst
 
 .PHONY: setup test sim pulse signoff schematic results tof kicks lock layout crossed curves clean
 
+# the 6.6 V configurations simulate the drawn driver and FLS, so every
+# simulation target draws them first
+
 setup:
 	python3 -m pip install -r requirements.txt
 
@@ -22,15 +26,20 @@ test:
 	python3 -m pytest -q tests
 
 # one bench at one corner, while designing
-sim:
+sim: $(LAYOUTS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-pulse:
+pulse: $(LAYOUTS)
 	signoff sim $(CONFIG) pulse --corner tt
 
-# every bench at every corner, judged
-signoff:
-	signoff run $(CONFIG)
+# every configuration, every bench at every corner, judged as CI judges it;
+# each run's sources are stamped first for make results
+signoff: $(LAYOUTS)
+	@mkdir -p build/signoff
+	status=0; for config in $(CONFIGS); do \
+	    python3 -m kistack.results --stamp build/signoff/$$(basename $$config .toml) && \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 # drawn blocks, each written by its script as build/gds/CELL.gds; a script
 # that also writes the netlist to sign off, CELL_extracted.spice, gets its
@@ -47,7 +56,11 @@ build/gds/%.gds: layout/%.tcl layout/gds_fixup.py
 
 # each block's bench at each crossed corner, outside the sign-off; a run
 # whose rows miss keeps its output and fails (make -k crossed runs them all)
-crossed: $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench).$(corner).txt))
+crossed: $(LAYOUTS) build/crossed.stamp $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench).$(corner).txt))
+
+build/crossed.stamp: FORCE
+	@mkdir -p build
+	python3 -m kistack.results --stamp build/crossed
 
 build/crossed/%.txt: FORCE
 	@mkdir -p build/crossed
@@ -65,7 +78,7 @@ CURVE_POINTS = temp_-40 temp_0 temp_85 temp_125 vlogic_1.15 vlogic_1.25 vdd_3.25
     vhv_6.55 vhv_6.65 cmut_5p cmut_30p
 CURVE_RUNS = pulse_tt $(addprefix pulse_,$(CURVE_POINTS)) pulse_ss_hot model_tt model_temp_-40 model_temp_125
 
-curves:
+curves: $(LAYOUTS)
 	status=0; $(MAKE) -k -j2 $(CURVE_RUNS:%=build/curves/%.txt) || status=1; \
 	python3 -m kistack.curves build/curves && exit $$status
 
@@ -84,15 +97,20 @@ crossed_table:
 	python3 -m kistack.results --crossed build/crossed $(CROSSED) doc/crossed_corners.rst
 
 # every bench on the schematics, for the side-by-side tables
-schematic:
-	signoff sim $(CONFIG) pulse ramp parked mismatch driver fls fls_mismatch sls nchain --schematic --out build/signoff/kistack.schematic
+schematic: $(LAYOUTS)
+	@mkdir -p build/signoff
+	python3 -m kistack.results --stamp build/signoff/kistack.schematic
+	signoff sim signoff/kistack.toml pulse ramp parked mismatch shortpulse driver fls fls_mismatch sls nchain \
+	    --schematic --out build/signoff/kistack.schematic
 
 # results tables of README.md and the datasheet, from the last runs of
-# make signoff, make schematic and signoff run on each drawn block, and the
-# datasheet's pin table from the GDS that those block runs judged
+# make signoff and make schematic, and the datasheet's pin table from the
+# GDS that the block runs judged; the 10 V pulser has no drawn block yet, so
+# its sign-off run is its schematic run
 results:
-	python3 -m kistack.results --schematic build/signoff/kistack.schematic build/signoff/kistack $(CONFIG) $(RESULTS)
+	python3 -m kistack.results --schematic build/signoff/kistack.schematic build/signoff/kistack signoff/kistack.toml $(RESULTS)
 	for cell in $(DRAWN); do python3 -m kistack.results build/signoff/$$cell signoff/$$cell.toml $(RESULTS) || exit 1; done
+	python3 -m kistack.results build/signoff/kistack10 signoff/kistack10.toml $(RESULTS)
 	$(PYTHON_EXE) doc/plots/pin_table.py
 
 # time-of-flight budget, from the last sign-off run and make curves
@@ -101,7 +119,7 @@ tof:
 
 # worst kick of every low and floating node at the fast corners; a run
 # whose rows miss still leaves its raw file, and the plot fails on a missing one
-kicks:
+kicks: $(LAYOUTS)
 	-for corner in ff_cold ff_hot; do \
 	    signoff sim $(CONFIG) pulse --corner $$corner --out build/kicks/$$corner; \
 	done

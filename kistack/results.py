@@ -2,6 +2,7 @@
 spec/values.csv that signoff leaves after a run.
 
 usage: python3 -m kistack.results [--schematic FOLDER] FOLDER CONFIG FILE...
+       python3 -m kistack.results --stamp FOLDER...
 
 FOLDER is a signoff output folder (build/signoff/NAME) of `signoff run
 CONFIG`, and the optional schematic folder one of `signoff sim CONFIG
@@ -10,8 +11,15 @@ BENCH... --schematic`. Each FILE holds a block between the lines
 configuration's, which is replaced. A .rst FILE also gets the block
 NAME_characteristics when the configuration judges any of the datasheet's
 characteristics.
+
+signoff's report.json hashes only the decks and cells that it ran, and names
+no revision, so `--stamp FOLDER` records beside each output folder, before
+the run, the revision and the hash of every file that makes a figure
+(FOLDER.stamp.json). The tables name that revision and refuse a run whose
+sources have changed since.
 """
 import csv
+import glob
 import hashlib
 import json
 import os
@@ -24,6 +32,10 @@ from typing import NamedTuple
 import numpy as np
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+
+# every file that makes or judges a figure
+SOURCES = ("circuits/*.spice", "benches/*.sp", "benches/*/*.sp", "kistack/*.py", "layout/*.tcl",
+           "layout/*.py", "signoff/*.toml", "signoff/*/*.toml", "signoff/pending")
 
 # electrical characteristics of the datasheet: label, row, model figure
 CHARACTERISTICS = (
@@ -116,24 +128,84 @@ def read_values(folder):
     return values, netlists
 
 
+def digest(path):
+    try:
+        with open(path, "rb") as file:
+            return hashlib.sha256(file.read()).hexdigest()
+    except OSError:
+        return None
+
+
+def source_digests():
+    return {path: digest(path) for pattern in SOURCES for path in sorted(glob.glob(pattern))}
+
+
+def git_revision():
+    """The checkout's revision, and whether any tracked file differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise ResultsError("the revision cannot be named: git failed") from None
+    return head, bool(changes)
+
+
+def stamp_path(folder):
+    return os.path.normpath(folder) + ".stamp.json"
+
+
+def stamp(folder):
+    head, changed = git_revision()
+    with open(stamp_path(folder), "w") as file:
+        json.dump({"revision": head, "changed": changed, "inputs": source_digests()}, file, indent=1)
+    print(f"kistack.results: {stamp_path(folder)} written")
+
+
+def read_stamp(folder):
+    path = stamp_path(folder)
+    try:
+        with open(path) as file:
+            record = json.load(file)
+        record["revision"], record["inputs"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ResultsError(f"{path}: cannot read the run's stamp ({error}); "
+                           "make signoff and make schematic write it before each run") from None
+    return record
+
+
+def revision(folder):
+    record = read_stamp(folder)
+    return record["revision"] + (" with uncommitted changes" if record.get("changed") else "")
+
+
 def check_inputs(folder):
-    """The run's report lists the hash of every input; each must equal the
-    file as it is now, so the tables never describe other sources."""
+    """Every input that the run's report hashes, and every source that the
+    stamp hashes, must equal the file as it is now, so the tables never
+    describe other sources."""
     path = os.path.join(folder, "report.json")
     try:
         with open(path) as file:
             report = json.load(file)
     except (OSError, ValueError) as error:
         raise ResultsError(f"{path}: cannot read the run's report ({error})") from None
-    for name, digest in report.get("inputs", {}).items():
-        try:
-            with open(name, "rb") as file:
-                now = hashlib.sha256(file.read()).hexdigest()
-        except OSError:
-            now = None
-        if now != digest:
+    for name, value in report.get("inputs", {}).items():
+        if digest(name) != value:
             raise ResultsError(f"{name} has changed since the run in {folder}; run it again")
+    check_sources(folder)
     return report
+
+
+def check_sources(folder):
+    recorded = read_stamp(folder)["inputs"]
+    now = source_digests()
+    for name, value in recorded.items():
+        if now.get(name) != value:
+            raise ResultsError(f"{name} has changed since the run in {folder}; run it again")
+    added = sorted(set(now) - set(recorded))
+    if added:
+        raise ResultsError(f"{added[0]} is new since the run in {folder}; run it again")
 
 
 def margin(value, row):
@@ -368,14 +440,6 @@ def netlists(config):
     return text + (f", {', '.join(others)} from the schematic" if others else "")
 
 
-def revision():
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        raise ResultsError("the revision cannot be named: git rev-parse failed") from None
-
-
 def crossed(folder, config, path):
     """One table of every row at the configuration's own corners, from the
     runs of make crossed, each in folder/BENCH.CORNER."""
@@ -390,7 +454,8 @@ def crossed(folder, config, path):
         for row, by_where in found.items():
             for where, numbers in by_where.items():
                 values.setdefault(row, {}).setdefault(where, []).extend(numbers)
-    text = ["", f"From `make crossed` on the sources of revision {revision()}: "
+    check_sources(folder)
+    text = ["", f"From `make crossed` on the sources of revision {revision(folder)}: "
             f"{', '.join(runs)}.", "",
             *corner_table(read_rows(config), Run("crossed", values, kinds), set(), corners), ""]
     replace_block(path, "crossed", text, lambda line: f".. {line}",
@@ -400,6 +465,10 @@ def crossed(folder, config, path):
 
 
 def main(arguments):
+    if arguments[:1] == ["--stamp"]:
+        for folder in arguments[1:]:
+            stamp(folder)
+        return 0
     if arguments[:1] == ["--crossed"]:
         if len(arguments) != 4:
             raise ResultsError("usage: python3 -m kistack.results --crossed FOLDER CONFIG FILE")
@@ -417,9 +486,10 @@ def main(arguments):
     report = check_inputs(folder)
     rows = read_rows(config)
     pending = read_pending("signoff/pending", name)
-    commit = revision()
+    commit = revision(folder)
     runs = [Run("Sign-off", *read_values(folder))]
     if schematic:
+        check_sources(schematic)
         runs.append(Run("Schematic", *read_values(schematic)))
 
     source = (f"From `signoff run {config}` on the sources of revision {commit} "

@@ -55,7 +55,7 @@ def budget(folder, config, drift_path):
     values, _ = read_values(folder)
     model = bench_figures(folder, "model")
     drift = read_drift(drift_path)
-    run = f"`signoff run {config}` on revision {revision()}"
+    run = f"`signoff run {config}` on revision {revision(folder)}"
 
     jitters = {edge: needed(model, f"model.jitter_{edge}_ps", folder) for edge in ("rise", "fall")}
     jitter = {edge: at_tt(by_where, f"jitter_{edge}_ps", folder) for edge, by_where in jitters.items()}

@@ -76,6 +76,9 @@ def test_missing_values_fail(tmp_path):
 
 
 def test_a_run_of_other_sources_is_refused(tmp_path, monkeypatch):
+    from kistack import results
+    monkeypatch.setattr(results, "read_stamp", lambda folder: {"revision": "abc1234", "inputs": {}})
+    monkeypatch.setattr(results, "source_digests", dict)
     monkeypatch.chdir(tmp_path)
     (tmp_path / "deck.sp").write_text("title\n")
     digest = hashlib.sha256(b"title\n").hexdigest()
@@ -108,7 +111,8 @@ def test_block_without_markers_fails(tmp_path):
 
 def test_crossed_table_gathers_every_run_at_the_configuration_corners(tmp_path, monkeypatch):
     from kistack import results
-    monkeypatch.setattr(results, "revision", lambda: "abc1234")
+    monkeypatch.setattr(results, "read_stamp", lambda folder: {"revision": "abc1234", "inputs": {}})
+    monkeypatch.setattr(results, "source_digests", dict)
     config = tmp_path / "crossed.toml"
     config.write_text('[[corner]]\nname = "ss_cold_high"\n[[corner]]\nname = "ff_hot_low"\n'
                       '[[spec]]\nname = "stress"\nfigure = "b.s"\nmax = 3.6\nunit = "V"\n')
@@ -165,7 +169,8 @@ def test_characteristics_land_in_their_group_and_column():
 
 def test_the_model_group_is_left_out_when_the_run_has_no_model_figures(tmp_path, monkeypatch):
     from kistack import results
-    monkeypatch.setattr(results, "revision", lambda: "abc1234")
+    monkeypatch.setattr(results, "read_stamp", lambda folder: {"revision": "abc1234", "inputs": {}})
+    monkeypatch.setattr(results, "source_digests", dict)
     folder = tmp_path / "run"
     with open(os.path.join(CASES, "results_model", "spec", "values.csv")) as file:
         kept = [line for line in file if not line.startswith("model_")]
@@ -186,7 +191,8 @@ def test_the_model_group_is_left_out_when_the_run_has_no_model_figures(tmp_path,
 
 def test_the_model_group_is_written_from_the_sign_off_run(tmp_path, monkeypatch):
     from kistack import results
-    monkeypatch.setattr(results, "revision", lambda: "abc1234")
+    monkeypatch.setattr(results, "read_stamp", lambda folder: {"revision": "abc1234", "inputs": {}})
+    monkeypatch.setattr(results, "source_digests", dict)
     page = tmp_path / "sheet.rst"
     page.write_text(".. results: begin results_model\n.. results: end results_model\n"
                     ".. results: begin results_model_characteristics\n"
@@ -221,3 +227,48 @@ def test_a_garbled_model_log_line_fails(tmp_path):
     log.write_text("energy_nj = 1.2.3\n")
     with pytest.raises(ResultsError, match="not a number"):
         bench_figures(str(tmp_path), "model")
+
+
+def stamped_project(tmp_path, monkeypatch, changed=False):
+    from kistack import results
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(results, "git_revision", lambda: ("abc1234", changed))
+    (tmp_path / "kistack").mkdir(exist_ok=True)
+    (tmp_path / "kistack" / "stress.py").write_text("a = 1\n")
+    (tmp_path / "run").mkdir(exist_ok=True)
+    (tmp_path / "run" / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": {}}))
+    results.stamp("run")
+    return results
+
+
+def test_the_stamp_names_the_revision_of_the_run(tmp_path, monkeypatch):
+    results = stamped_project(tmp_path, monkeypatch)
+    assert results.revision("run") == "abc1234"
+    assert results.check_inputs("run")["verdict"] == "OPEN"
+
+    results = stamped_project(tmp_path, monkeypatch, changed=True)
+    assert results.revision("run") == "abc1234 with uncommitted changes"
+
+
+def test_a_changed_measure_refuses_the_run(tmp_path, monkeypatch):
+    results = stamped_project(tmp_path, monkeypatch)
+    (tmp_path / "kistack" / "stress.py").write_text("a = 2\n")
+    with pytest.raises(ResultsError, match="kistack/stress.py has changed"):
+        results.check_inputs("run")
+
+
+def test_a_new_source_refuses_the_run(tmp_path, monkeypatch):
+    results = stamped_project(tmp_path, monkeypatch)
+    (tmp_path / "kistack" / "edges.py").write_text("b = 1\n")
+    with pytest.raises(ResultsError, match="kistack/edges.py is new"):
+        results.check_inputs("run")
+
+
+@pytest.mark.parametrize("text", [None, "{not json", json.dumps({"inputs": {}})])
+def test_a_missing_or_garbled_stamp_fails(tmp_path, monkeypatch, text):
+    results = stamped_project(tmp_path, monkeypatch)
+    os.remove("run.stamp.json")
+    if text is not None:
+        (tmp_path / "run.stamp.json").write_text(text)
+    with pytest.raises(ResultsError, match="cannot read the run's stamp"):
+        results.revision("run")

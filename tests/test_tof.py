@@ -37,7 +37,8 @@ def run_folder(tmp_path, model="jitter_rise_ps = 0.3\njitter_fall_ps = 0.1\n"):
 
 
 def test_pair_terms(tmp_path, monkeypatch):
-    monkeypatch.setattr(tof, "revision", lambda: "abc1234")
+    monkeypatch.setattr(tof, "revision", lambda folder: "abc1234")
+    monkeypatch.setattr(tof, "check_inputs", lambda folder: None)
     folder, drift = run_folder(tmp_path)
     rows, summary = tof.budget(folder, "signoff/kistack.toml", drift)
     table = {row[0]: row[1] for row in rows}
@@ -52,7 +53,8 @@ def test_pair_terms(tmp_path, monkeypatch):
 
 
 def test_a_missing_model_figure_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(tof, "revision", lambda: "abc1234")
+    monkeypatch.setattr(tof, "revision", lambda folder: "abc1234")
+    monkeypatch.setattr(tof, "check_inputs", lambda folder: None)
     folder, drift = run_folder(tmp_path, model="jitter_rise_ps = 0.3\n")
     with pytest.raises(ResultsError, match="jitter_fall_ps"):
         tof.budget(folder, "signoff/kistack.toml", drift)

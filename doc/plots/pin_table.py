@@ -18,6 +18,7 @@ from kistack.results import ResultsError, list_table, replace_block, revision
 
 BLOCKS = ("kistack_driver", "kistack_fls")
 SHEET = os.path.join(ROOT, "doc", "datasheet.rst")
+RUN = os.path.join(ROOT, "build", "signoff", "kistack_driver")
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                       "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
@@ -98,7 +99,7 @@ def main():
 
     text = ["", f"Measured from build/gds/kistack_driver.gds and build/gds/kistack_fls.gds as judged by "
             f"`signoff run signoff/kistack_driver.toml` and `signoff run signoff/kistack_fls.toml`, "
-            f"on the sources of revision {revision()}. Coordinates are in um in each cell's own frame.", "",
+            f"on the sources of revision {revision(RUN)}. Coordinates are in um in each cell's own frame.", "",
             *list_table(["Block", "Lower left", "Upper right", "Width (um)", "Height (um)", "Area (um2)"], outlines),
             "", *list_table(["Block", "Pin", "Layer", "x (um)", "y (um)"], pins), ""]
     replace_block(SHEET, "pins", text, lambda line: f".. {line}", generator="doc/plots/pin_table.py, make results")
