@@ -113,9 +113,24 @@ Run the tests of the measurement code:
 
     make test
 
-`make sim BENCH=driver CORNER=ff_cold` runs one bench at one corner, and `make signoff` runs everything. The decks are not complete ngspice decks on their own: they take the rails ({vdd}, {vlogic}, {vhv}), the corner's models and temperature, and the cells (schematic or extracted) from signoff, so they run through `make sim` or `signoff sim` and not through bare ngspice.
+The decks are not complete ngspice decks on their own: they take the rails ({vdd}, {vlogic}, {vhv}, {vhv10}), the corner's models and temperature, and the cells (schematic or extracted) from signoff, so they run through `make sim` or `signoff sim` and not through bare ngspice. Every target that simulates the 6.6 V pulser draws its driver and FLS first, because its configuration simulates them from their extracted layouts.
 
-`make layout` draws the driver and the FLS into build/gds/ with Magic. `make crossed` runs each block's bench at the crossed corners, outside the sign-off. `make schematic` reruns every bench on the schematics, and `make results` then rewrites the results tables of this file and of the datasheet from the last runs. `make results` also writes the datasheet's pin table from the drawn GDS through `$PYTHON_EXE doc/plots/pin_table.py`. `make curves` runs the temperature, rail and load sweeps at tt behind the datasheet's curves, and `make tof` then writes the time-of-flight budget from them and the last sign-off run. `make kicks`, `python3 doc/plots/plot_pulse.py`, `python3 doc/plots/plot_blocks.py` (both with matplotlib) and `$PYTHON_EXE doc/plots/plot_layout.py` redraw the plots.
+| Target | What it runs |
+|---|---|
+| `make setup` | installs the Python requirements (numpy, scipy, pytest) |
+| `make test` | the pytest tests of kistack/ |
+| `make pulse` | the pulse bench of the 6.6 V pulser at tt, drawing the driver and FLS first |
+| `make sim CONFIG=... BENCH=... CORNER=...` | one bench at one corner (by default the 6.6 V pulser's pulse bench at tt); `CONFIG=signoff/kistack10.toml` for the 10 V pulser |
+| `make layout` | draws the driver and the FLS into build/gds/ with Magic and writes the driver's netlist to sign off |
+| `make signoff` | `signoff run` on every configuration in signoff/ (the 6.6 V pulser, its drawn driver and FLS, the 10 V pulser), as CI does, each run's sources stamped for `make results` |
+| `make schematic` | every bench of the 6.6 V pulser on its schematics |
+| `make results` | the results tables of this file and of the datasheet from the last `make signoff` and `make schematic`, and the datasheet's pin table from the drawn GDS (`$PYTHON_EXE doc/plots/pin_table.py`) |
+| `make crossed`, `make crossed_table` | each 6.6 V block bench at the crossed corners, outside the sign-off, and their table |
+| `make curves`, `make tof` | the temperature, rail and load sweeps at tt behind the datasheet's curves, and the time-of-flight budget from them and the last sign-off run |
+| `make kicks` | the pulse bench at the fast corners and the kick plot |
+| `make lock` | copies the locked limits from ../shared/lock |
+
+The plot generators need matplotlib (doc/plots/requirements.txt, `python3 -m pip install -r doc/plots/requirements.txt`): `make curves`, `make kicks`, `python3 doc/plots/plot_pulse.py` and `python3 doc/plots/plot_blocks.py`. `$PYTHON_EXE doc/plots/plot_layout.py` draws the layout plots with the klayout module.
 
 ## Layout of the repository
 
