@@ -14,7 +14,7 @@ BLOCK_BENCHES = sls nchain driver fls
 DRAWN = kistack_driver kistack_fls
 RESULTS = README.md doc/datasheet.rst
 
-.PHONY: setup test sim pulse signoff schematic results tof kicks lock layout crossed curves clean
+.PHONY: setup test sim pulse signoff schematic results tof kicks ratings lock layout crossed curves clean
 
 # the 6.6 V configurations simulate the drawn driver and FLS, so every
 # simulation target draws them first
@@ -124,6 +124,10 @@ kicks: $(LAYOUTS)
 	    signoff sim $(CONFIG) pulse --corner $$corner --out build/kicks/$$corner; \
 	done
 	python3 doc/plots/plot_kicks.py
+
+# isolbox breakdown at -40, 27 and 125 C, behind the note on device ratings
+ratings:
+	signoff sim signoff/kistack.toml isolbox_breakdown --corner tt --out build/ratings
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

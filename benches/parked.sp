@@ -1,4 +1,4 @@
-kistack parked bench: output held low, HV rail current
+kistack parked bench: output held low, every rail's current and the device stress
 * rails rise over 100 ns, so the operating point is the unpowered one
 vhv vhv 0 pwl(0 0 100n {vhv})
 vdd3 vdd3 0 pwl(0 0 100n {vdd})
@@ -14,7 +14,6 @@ rcmut out 0 80k
 
 .include circuits/kistack_pulser.spice
 
-.save v(out) v(vhv) i(vhv)
 .control
 tran 1n 4u
 write parked.raw

@@ -7,7 +7,7 @@ from kistack.edges import (PULSE_FIGURES, crossings, dead_times, good_pulses_pct
                            pulse_measurements, value_at, worst)
 from kistack.netlist import flatten, read_netlist
 from kistack.raw import read_raw
-from kistack.stress import STRESS_FIGURES, device_stress, stress_figures
+from kistack.stress import RATING_FIGURES, STRESS_FIGURES, device_stress, stress_figures
 
 RAILS = ("vhv10", "vhv", "vdd3", "vddl")
 
@@ -88,13 +88,11 @@ def pulse(folder, hv):
         report(name, value)
     report("power_mw", average_power(raw) * 1e3)
     report_dead_times(raw, "xdut.", hv)
-    report_stress(raw, folder)
+    report_stress(raw, folder, STRESS_FIGURES + RATING_FIGURES)
 
 
-def ramp(folder, hv):
-    raw = read_raw(os.path.join(folder, "ramp.raw"))
-    report_stress(raw, folder)
-
+def report_out_final(raw, hv):
+    """OUT over the last 100 ns of the run, as a share of the HV rail."""
     time = raw.time
     start = time[-1] - 100e-9
     if start < time[0]:
@@ -104,13 +102,38 @@ def ramp(folder, hv):
     report("out_final_pct", 100 * out / rail)
 
 
+def ramp(folder, hv):
+    raw = read_raw(os.path.join(folder, "ramp.raw"))
+    report_stress(raw, folder, STRESS_FIGURES + RATING_FIGURES)
+    report_out_final(raw, hv)
+
+
 def parked(folder, hv):
+    """Mean draw of every rail over the second half of the run. VDD3 can
+    sink current, so each rail's draw keeps its sign."""
     raw = read_raw(os.path.join(folder, "parked.raw"))
     time = raw.time
     if time[-1] <= time[0]:
         raise BenchError("the run has no length")
-    current = window_mean(time, -raw.signal(f"i({hv})"), 0.5 * (time[0] + time[-1]), time[-1])
-    report("hv_current_ua", current * 1e6)
+    if f"i({hv})" not in raw.index:
+        raise BenchError(f"the raw file has no current of the HV rail {hv}")
+
+    draws = {}
+    for rail in RAILS:
+        if f"i({rail})" in raw.index:
+            draws[rail] = window_mean(time, -raw.signal(f"i({rail})"),
+                                      0.5 * (time[0] + time[-1]), time[-1])
+    report("hv_current_ua", sum(draws.get(rail, 0.0) for rail in ("vhv10", "vhv")) * 1e6)
+    for rail, draw in draws.items():
+        report(f"{rail}_current_ua", draw * 1e6)
+
+    report_stress(raw, folder, HV_FIGURES + RATING_FIGURES)
+
+
+def shortpulse(folder, hv):
+    raw = read_raw(os.path.join(folder, "shortpulse.raw"))
+    report_stress(raw, folder, HV_FIGURES + RATING_FIGURES)
+    report_out_final(raw, hv)
 
 
 def mismatch(folder, hv):
@@ -175,6 +198,7 @@ STACKS = {
 HV_FIGURES = ("hv_stress_v", "junction_forward_v")
 
 BENCHES = {"pulse": pulse, "driver": driver, "ramp": ramp, "parked": parked, "mismatch": mismatch,
+           "shortpulse": shortpulse,
            "fls": block("fls", HV_FIGURES), "nchain": block("nchain", HV_FIGURES),
            "sls": block("sls", HV_FIGURES)}
 

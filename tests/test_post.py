@@ -41,7 +41,7 @@ def case_folder(folder, cases, monkeypatch, deck, cells):
 
 @pytest.fixture
 def run_folder(tmp_path, cases, monkeypatch):
-    return case_folder(tmp_path, cases, monkeypatch, "post_run.sp", "post_cells.spice")
+    return case_folder(tmp_path, cases, monkeypatch, "post_pulser_run.sp", "post_pulser_cells.spice")
 
 
 def figures(text):
@@ -49,8 +49,8 @@ def figures(text):
     return {name: float(value) for name, value in pairs}
 
 
-def run(bench, capsys):
-    code = main([bench])
+def run(bench, capsys, hv=None):
+    code = main([bench] + ([hv] if hv else []))
     output = capsys.readouterr()
     return code, output.out, output.err
 
@@ -67,14 +67,16 @@ def test_pulse_from_the_command_line(trapezoid, write_raw, run_folder):
                 "delay_fall_ns": 12, "width_error_ns": -2.5,
                 "power_mw": 6.6 * 2 * 0.48 - 3.3 * 0.2 + 1.2 * 0.1,
                 "dead_rise_ns": 2.4, "dead_fall_ns": 3.4,
-                "hv_stress_v": 6.6, "junction_forward_v": 0, "lv_stress_v": 1.2}
+                "hv_stress_v": 6.6, "junction_forward_v": 0, "lv_stress_v": 1.2,
+                "junction_reverse_pct": 55, "mim_voltage_pct": 44}
     measured = figures(result.stdout)
     assert set(measured) == set(expected) | {"good_pulses_pct"}
     for name, value in expected.items():
         assert measured[name] == pytest.approx(value, abs=1e-3), name
     worst_lines = [line for line in lines if "worst" in line]
-    assert len(worst_lines) == 3 and not any("=" in line for line in worst_lines)
+    assert len(worst_lines) == 5 and not any("=" in line for line in worst_lines)
     assert "xdut.xmn g-d at 120.000 ns" in worst_lines[0]
+    assert "mim_voltage_pct worst: xdut.xc plus-minus at 10" in worst_lines[4]
 
 
 def test_pulse_run_short_of_the_last_period(trapezoid, write_raw, run_folder, capsys):
@@ -121,16 +123,109 @@ def test_ramp(write_raw, run_folder, capsys):
     assert measured["out_final_pct"] == pytest.approx(1.0, abs=1e-6)
     assert measured["hv_stress_v"] == pytest.approx(6.666)
     assert measured["lv_stress_v"] == pytest.approx(1.2)
+    # the pmos well 6.666 V over out against 12 V, the mim at 5.4 V of 15 V
+    assert measured["junction_reverse_pct"] == pytest.approx(55.55, abs=1e-6)
+    assert measured["mim_voltage_pct"] == pytest.approx(36.0, abs=1e-6)
+    assert "junction_reverse_pct worst: xdut.xmp b-d at" in out
+
+
+def parked_signals(**currents):
+    time = np.arange(0, 2000.05, 1.0)
+    flat = np.ones(len(time))
+    signals = {"time": time * 1e-9, "v(trig)": 0 * flat, "v(out)": 0 * flat,
+               "v(xdut.trigb)": 1.2 * flat, "v(vhv)": 6.6 * flat, "v(vdd3)": 3.3 * flat,
+               "v(vddl)": 1.2 * flat}
+    for rail, (early, late) in currents.items():
+        signals[f"i({rail})"] = np.where(time < 1000, early, late)
+    return signals
 
 
 def test_parked(write_raw, run_folder, capsys):
-    time = np.arange(0, 2000.05, 1.0)
-    current = np.where(time < 1000, -100e-6, -3e-6)
-    write_raw({"time": time * 1e-9, "i(vhv)": current}, "parked.raw", folder=run_folder)
+    # vdd3 sinks 2 uA, so its draw is negative
+    write_raw(parked_signals(vhv=(-100e-6, -3e-6), vdd3=(-50e-6, 2e-6), vddl=(0, -1e-6)),
+              "parked.raw", folder=run_folder)
     code, out, err = run("parked", capsys)
 
     assert code == 0, err
-    assert figures(out) == {"hv_current_ua": pytest.approx(3.0, abs=1e-9)}
+    measured = figures(out)
+    expected = {"hv_current_ua": 3.0, "vhv_current_ua": 3.0, "vdd3_current_ua": -2.0,
+                "vddl_current_ua": 1.0, "hv_stress_v": 6.6, "junction_forward_v": 0,
+                "junction_reverse_pct": 55, "mim_voltage_pct": 36}
+    assert set(measured) == set(expected)
+    for name, value in expected.items():
+        assert measured[name] == pytest.approx(value, abs=1e-6), name
+    assert out.splitlines()[0].startswith("hv_current_ua = ")
+
+
+def test_parked_sums_both_hv_rails(write_raw, run_folder, capsys):
+    write_raw(parked_signals(vhv10=(-9e-6, -5e-6), vhv=(-100e-6, -3e-6), vdd3=(0, -40e-6)),
+              "parked.raw", folder=run_folder)
+    code, out, err = run("parked", capsys, hv="vhv10")
+
+    assert code == 0, err
+    measured = figures(out)
+    assert measured["hv_current_ua"] == pytest.approx(8.0, abs=1e-9)
+    assert measured["vhv10_current_ua"] == pytest.approx(5.0, abs=1e-9)
+    assert measured["vhv_current_ua"] == pytest.approx(3.0, abs=1e-9)
+    assert measured["vdd3_current_ua"] == pytest.approx(40.0, abs=1e-9)
+    assert "vddl_current_ua" not in measured
+
+
+def test_parked_without_its_hv_rail(write_raw, run_folder, capsys):
+    write_raw(parked_signals(vhv=(-100e-6, -3e-6)), "parked.raw", folder=run_folder)
+    code, out, err = run("parked", capsys, hv="vhv10")
+
+    assert (code, out) == (1, "")
+    assert "vhv10" in err
+
+
+def test_parked_with_a_device_node_missing(write_raw, run_folder, capsys):
+    signals = parked_signals(vhv=(-100e-6, -3e-6))
+    del signals["v(xdut.trigb)"]
+    write_raw(signals, "parked.raw", folder=run_folder)
+    code, out, err = run("parked", capsys)
+
+    assert code == 1
+    assert "hv_current_ua = 3" in out and "hv_stress_v" not in out
+    assert "xdut.trigb" in err
+
+
+def shortpulse_signals(trapezoid, out_end):
+    time = np.arange(0, 1000.05, 0.1)
+    flat = np.ones(len(time))
+    # a 2 ns trigger glitch at 300 ns, and out high again from 850 ns unless out_end is 0
+    trig = trapezoid(time, [(300, 2, 0.5, 0.5, 1.2)], 1.2)
+    out = trapezoid(time, [(310, 8, 5, 5, 3.0), (850, 200, 10, 10, out_end)], 6.6)
+    return {"time": time * 1e-9, "v(trig)": trig, "v(out)": out, "v(xdut.trigb)": 1.2 - trig,
+            "v(vhv)": 6.6 * flat, "v(vdd3)": 3.3 * flat, "v(vddl)": 1.2 * flat}
+
+
+def test_shortpulse(trapezoid, write_raw, run_folder, capsys):
+    write_raw(shortpulse_signals(trapezoid, 0.0), "shortpulse.raw", folder=run_folder)
+    code, out, err = run("shortpulse", capsys)
+
+    assert code == 0, err
+    measured = figures(out)
+    assert set(measured) == {"hv_stress_v", "junction_forward_v", "junction_reverse_pct",
+                             "mim_voltage_pct", "out_final_pct"}
+    assert measured["out_final_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert measured["hv_stress_v"] == pytest.approx(6.6, abs=1e-6)
+    assert measured["mim_voltage_pct"] == pytest.approx(44.0, abs=1e-6)
+    assert "mim_voltage_pct worst: xdut.xc plus-minus at 300.500 ns" in out
+
+
+def test_shortpulse_left_high(trapezoid, write_raw, run_folder, capsys):
+    write_raw(shortpulse_signals(trapezoid, 6.6), "shortpulse.raw", folder=run_folder)
+    code, out, err = run("shortpulse", capsys)
+
+    assert code == 0, err
+    assert figures(out)["out_final_pct"] == pytest.approx(100.0, abs=1e-6)
+
+
+def test_shortpulse_missing_raw_file(run_folder, capsys):
+    code, out, err = run("shortpulse", capsys)
+    assert (code, out) == (1, "")
+    assert "shortpulse.raw" in err
 
 
 def test_mismatch(trapezoid, write_raw, run_folder, capsys):

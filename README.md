@@ -128,6 +128,7 @@ The decks are not complete ngspice decks on their own: they take the rails ({vdd
 | `make crossed`, `make crossed_table` | each 6.6 V block bench at the crossed corners, outside the sign-off, and their table |
 | `make curves`, `make tof` | the temperature, rail and load sweeps at tt behind the datasheet's curves, and the time-of-flight budget from them and the last sign-off run |
 | `make kicks` | the pulse bench at the fast corners and the kick plot |
+| `make ratings` | the isolbox's breakdown at -40, 27 and 125 C, behind the ratings of the note on device ratings |
 | `make lock` | copies the locked limits from ../shared/lock |
 
 The plot generators need matplotlib (doc/plots/requirements.txt, `python3 -m pip install -r doc/plots/requirements.txt`): `make curves`, `make kicks`, `python3 doc/plots/plot_pulse.py` and `python3 doc/plots/plot_blocks.py`. `$PYTHON_EXE doc/plots/plot_layout.py` draws the layout plots with the klayout module.
