@@ -137,12 +137,12 @@ def worst(pulses, name):
     return float(values.max())
 
 
-def dead_times(time, gn, gp, vdd3, vhv):
-    """Break-before-make margins of the two stacks, one pair of values per output pulse.
+def dead_time_windows(time, gn, gp, vdd3, vhv):
+    """Start and end instants of every dead time, as {name: (starts, ends)}.
 
     MN1 counts as on while GN is above 20 % of VDD3, and MP1 while GP is more
-    than 20 % of VDD3 below VHV. dead_rise is the time from MN1 off to MP1 on,
-    dead_fall from MP1 off to MN1 on; a negative value is an overlap.
+    than 20 % of VDD3 below VHV. dead_rise runs from MN1 off to MP1 on,
+    dead_fall from MP1 off to MN1 on; an end before its start is an overlap.
     """
     time = np.asarray(time, dtype=float)
     vdd3 = np.broadcast_to(np.asarray(vdd3, dtype=float), time.shape)
@@ -150,12 +150,31 @@ def dead_times(time, gn, gp, vdd3, vhv):
     gn_times, gn_directions = crossings(time, gn, 0.2 * vdd3)
     gp_times, gp_directions = crossings(time, gp, vhv - 0.2 * vdd3)
 
-    margins = {}
+    windows = {}
     for name, nmos_direction, pmos_direction in (("dead_rise_ns", -1, -1), ("dead_fall_ns", 1, 1)):
         nmos = gn_times[gn_directions == nmos_direction]
         pmos = gp_times[gp_directions == pmos_direction]
         if len(nmos) == 0 or len(nmos) != len(pmos):
             raise MeasurementError(
                 f"{name}: GN has {len(nmos)} and GP {len(pmos)} such edges, so they cannot be paired")
-        margins[name] = (pmos - nmos if name == "dead_rise_ns" else nmos - pmos) * 1e9
-    return margins
+        windows[name] = (nmos, pmos) if name == "dead_rise_ns" else (pmos, nmos)
+    return windows
+
+
+def dead_times(time, gn, gp, vdd3, vhv):
+    """Break-before-make margins of the two stacks, one pair of values per
+    output pulse, in ns; a negative value is an overlap."""
+    return {name: (ends - starts) * 1e9
+            for name, (starts, ends) in dead_time_windows(time, gn, gp, vdd3, vhv).items()}
+
+
+def dead_time_moves(time, out, windows):
+    """How far OUT moves towards its next level within each dead time: up in
+    the rising dead times, down in the falling ones, the largest of each."""
+    moves = {}
+    for name, sign in (("dead_rise_ns", 1), ("dead_fall_ns", -1)):
+        starts, ends = windows[name]
+        moved = [sign * (value_at(time, out, end) - value_at(time, out, start))
+                 for start, end in zip(starts, ends)]
+        moves[name.replace("dead_", "out_dead_").replace("_ns", "_v")] = float(max(moved))
+    return moves

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from kistack.edges import (PULSE_FIGURES, crossings, dead_times, good_pulses_pct,
+from kistack.edges import (PULSE_FIGURES, crossings, dead_time_moves, dead_time_windows, good_pulses_pct,
                            pulse_measurements, value_at, worst)
 from kistack.netlist import flatten, read_netlist
 from kistack.raw import read_raw
@@ -72,10 +72,15 @@ def report_stress(raw, folder, figures=STRESS_FIGURES, under="", label=""):
 
 
 def report_dead_times(raw, prefix, hv):
-    margins = dead_times(raw.time, raw.signal(prefix + "gn"), raw.signal(prefix + "gp"),
-                         raw.signal("vdd3"), raw.signal(hv))
-    for name, values in margins.items():
-        report(name, float(np.min(values)))
+    """The smallest dead time of each edge and, since the middle-node holds
+    pre-charge OUT from VDD3 through the stack in the dead time, how far OUT
+    moves in it."""
+    windows = dead_time_windows(raw.time, raw.signal(prefix + "gn"), raw.signal(prefix + "gp"),
+                                raw.signal("vdd3"), raw.signal(hv))
+    for name, (starts, ends) in windows.items():
+        report(name, float(np.min(ends - starts)) * 1e9)
+    for name, value in dead_time_moves(raw.time, np.real(raw.signal("out")), windows).items():
+        report(name, value)
 
 
 def pulse(folder, hv):

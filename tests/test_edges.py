@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kistack.edges import (MeasurementError, crossings, dead_times, good_pulses_pct,
+from kistack.edges import (MeasurementError, crossings, dead_time_moves, dead_time_windows, dead_times, good_pulses_pct,
                            pulse_measurements, worst)
 
 VHV = 6.6
@@ -156,3 +156,24 @@ def test_dead_times_unpaired_edges_fail(trapezoid):
     time, gn, gp = gate_waveforms(trapezoid, 104, 189)
     with pytest.raises(MeasurementError):
         dead_times(time, gn, np.full_like(gp, 6.6), 3.3, 6.6)
+
+
+def test_dead_time_moves_known_answer(trapezoid):
+    # OUT rises at 0.1 V/ns from 100 ns and falls at 0.05 V/ns from 290 ns, so it
+    # moves 0.34 V up from 100.8 to 104.2 ns and 0.32 V down from 293.8 to 300.2 ns
+    time, gn, gp = gate_waveforms(trapezoid, 104, 189)
+    out = np.interp(time * 1e9, [0, 100, 120, 290, 330], [0, 0, 2, 2, 0])
+    moves = dead_time_moves(time, out, dead_time_windows(time, gn, gp, 3.3, 6.6))
+    assert moves["out_dead_rise_v"] == pytest.approx(0.34, abs=2e-3)
+    assert moves["out_dead_fall_v"] == pytest.approx(0.32, abs=2e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_dead_time_moves_take_the_largest_in_either_order(order):
+    time = np.linspace(0, 100e-9, 1001)
+    out = np.interp(time, [0, 100e-9], [0, 10])
+    starts, ends = np.array([10e-9, 50e-9])[::order], np.array([12e-9, 55e-9])[::order]
+    windows = {"dead_rise_ns": (starts, ends), "dead_fall_ns": (ends, starts)}
+    moves = dead_time_moves(time, out, windows)
+    assert moves["out_dead_rise_v"] == pytest.approx(0.5)
+    assert moves["out_dead_fall_v"] == pytest.approx(0.5)

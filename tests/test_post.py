@@ -67,6 +67,7 @@ def test_pulse_from_the_command_line(trapezoid, write_raw, run_folder):
                 "delay_fall_ns": 12, "width_error_ns": -2.5,
                 "power_mw": 6.6 * 2 * 0.48 - 3.3 * 0.2 + 1.2 * 0.1,
                 "dead_rise_ns": 2.4, "dead_fall_ns": 3.4,
+                "out_dead_rise_v": 0, "out_dead_fall_v": 6.6 / 20 * 3.4,
                 "hv_stress_v": 6.6, "junction_forward_v": 0, "lv_stress_v": 1.2,
                 "junction_reverse_pct": 55, "mim_voltage_pct": 44}
     measured = figures(result.stdout)
