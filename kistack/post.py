@@ -181,8 +181,8 @@ def driver(folder, hv):
         report(f"{gate}_max_v", float(values.max()))
 
     # the driver alone, then every device of the bench with the fls and chain
-    devices = report_stress(raw, folder, HV_FIGURES, under=DUT)
-    report_stress(raw, folder, HV_FIGURES, label="all_")
+    devices = report_stress(raw, folder, HV_FIGURES + ("junction_reverse_pct",), under=DUT)
+    report_stress(raw, folder, HV_FIGURES + ("junction_reverse_pct",), label="all_")
 
     # every stack device, for the edge-start cases
     for device in devices:

@@ -44,7 +44,7 @@ CHARACTERISTICS = (
     ("Rise time, 10 to 90 %", "rise_time", "model.rise_ns"),
     ("Fall time, 90 to 10 %", "fall_time", "model.fall_ns"),
     ("Pulse width less trigger width", "width_error", "model.width_error_ns"),
-    ("Output swing, share of VHV", "swing", None),
+    ("Output swing, share of the HV rail", "swing", None),
     ("Average power, pulsing continuously", "power", None),
     ("Energy per pulse", None, "model.energy_nj"),
     ("Delay jitter, rising edge (estimate from .noise)", None, "model.jitter_rise_ps"),
@@ -52,14 +52,22 @@ CHARACTERISTICS = (
     ("Model delay less extracted delay", None, "model.delay_error_pct"),
     ("Dead time, MN1 off to MP1 on", "dead_rise", None),
     ("Dead time, MP1 off to MN1 on", "dead_fall", None),
-    ("VHV current, output parked low, 125 C", "parked_hv_current", None),
+    ("HV rail current, output parked low, 125 C", "parked_hv_current", None),
     ("Largest sg13_hv device voltage, pulsing", "hv_stress_pulsing", None),
     ("Largest junction forward bias, pulsing", "junction_pulsing", None),
     ("Largest sg13_lv device voltage, pulsing", "lv_stress_pulsing", None),
     ("Largest sg13_hv device voltage, rail ramp", "hv_stress_ramp", None),
     ("Largest junction forward bias, rail ramp", "junction_ramp", None),
     ("Largest sg13_lv device voltage, rail ramp", "lv_stress_ramp", None),
-    ("Output after the rail ramp, share of VHV", "settles_low", None),
+    ("Output after the rail ramp, share of the HV rail", "settles_low", None),
+    ("Largest junction reverse bias, pulsing, share of its breakdown", "junction_reverse_pulsing", None),
+    ("Largest MIM voltage, pulsing, share of its breakdown", "mim_voltage_pulsing", None),
+    ("Largest junction reverse bias, rail ramp, share of its breakdown", "junction_reverse_ramp", None),
+    ("Largest MIM voltage, rail ramp, share of its breakdown", "mim_voltage_ramp", None),
+    ("Largest junction reverse bias, output parked low, share of its breakdown", "junction_reverse_parked", None),
+    ("Largest MIM voltage, output parked low, share of its breakdown", "mim_voltage_parked", None),
+    ("Largest sg13_hv device voltage, short trigger pulses", "shortpulse_hv_stress", None),
+    ("Largest junction forward bias, short trigger pulses", "shortpulse_junction", None),
 )
 
 
@@ -532,8 +540,10 @@ def characteristics_block(config, commit, report, rows, runs, schematic, folder=
     if not any(name in names for _, name, _ in CHARACTERISTICS) and not model:
         return []
 
-    groups = [("Extracted", runs[0].values)]
-    text = [f"The extracted group is from `signoff run {config}` on the sources of revision {commit} "
+    drawn = netlists(config) != "every cell from its schematic"
+    first = "Extracted" if drawn else "Schematic"
+    groups = [(first, runs[0].values)]
+    text = [f"The {first.lower()} group is from `signoff run {config}` on the sources of revision {commit} "
             f"(verdict {report['verdict']}; {netlists(config)})."]
     if schematic:
         groups.insert(0, ("Schematic", runs[1].values))
@@ -541,7 +551,7 @@ def characteristics_block(config, commit, report, rows, runs, schematic, folder=
     if model:
         text.append("The model group is from the model bench of the same sign-off run.")
     notes = []
-    if not schematic:
+    if drawn and not schematic:
         notes.append("No schematic run was given, so the schematic group is left out.")
     if not model:
         notes.append("The sign-off run has no figures of the model bench yet, so the model group is left out.")

@@ -272,3 +272,21 @@ def test_a_missing_or_garbled_stamp_fails(tmp_path, monkeypatch, text):
         (tmp_path / "run.stamp.json").write_text(text)
     with pytest.raises(ResultsError, match="cannot read the run's stamp"):
         results.revision("run")
+
+
+def test_a_configuration_with_no_drawn_block_has_a_schematic_group(tmp_path, monkeypatch):
+    from kistack import results
+    monkeypatch.setattr(results, "read_stamp", lambda folder: {"revision": "abc1234", "inputs": {}})
+    monkeypatch.setattr(results, "source_digests", dict)
+    config = tmp_path / "schematic.toml"
+    with open(os.path.join(CASES, "results_model.toml")) as file:
+        config.write_text(file.read().split("\n\n", 1)[1])
+    page = tmp_path / "sheet.rst"
+    page.write_text(".. results: begin schematic\n.. results: end schematic\n"
+                    ".. results: begin schematic_characteristics\n"
+                    ".. results: end schematic_characteristics\n")
+
+    assert results.main([os.path.join(CASES, "results_model"), str(config), str(page)]) == 0
+    block = page.read_text().split("begin schematic_characteristics")[1]
+    assert "The schematic group is from `signoff run" in block and "every cell from its schematic" in block
+    assert "Schematic min" in block and "Extracted min" not in block and "left out" not in block

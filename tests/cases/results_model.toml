@@ -1,3 +1,7 @@
+[[cell]]
+name = "kistack_driver"
+layout = "build/gds/{cell}.gds"
+
 [[spec]]
 name = "delay_rise"
 figure = "pulse.delay_rise_ns"
