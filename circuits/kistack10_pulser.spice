@@ -8,7 +8,7 @@ xinv2 a ab vddl vss sg13g2_inv_1
 xsls a ab in3 vddl vdd3 vss kistack_sls
 xdrv in3 pcmd ncmd gn gp out vhv10 vhv vdd3 vss kistack10_driver
 xfls pcmd gp vhv10 vhv vdd3 vss kistack10_fls
-xchain ncmd gn vdd3 vss kistack_nchain
+xchain ncmd gn vdd3 vss kistack10_nchain
 
 * mim loads on the trigger phases, as in the 6.6 v pulser
 xca a vss cap_cmim w=5.8u l=5.8u $ 50 fF, twice the sls input gate

@@ -1,4 +1,4 @@
-kistack_nchain bench in the 10 V pulser: chain into the 10 V driver's nmos stack
+kistack10_nchain bench: chain into the 10 V driver's nmos stack
 * rails rise over 100 ns, so the operating point is the unpowered one
 vdd3 vdd3 0 pwl(0 0 100n {vdd})
 vdd3_load vdd3_load 0 pwl(0 0 100n {vdd})
@@ -11,7 +11,7 @@ xmnc in cmd 0 0 sg13_hv_nmos w=2u l=0.6u ng=1
 xmpc in cmd vdd3_load vdd3_load sg13_hv_pmos w=4u l=0.5u ng=1
 cw_in in 0 20f
 
-xdut in gn vdd3 0 kistack_nchain
+xdut in gn vdd3 0 kistack10_nchain
 
 * next stage: the 10 V driver, its input held low so that pcmd stays low and gp tied to vhv10 so that the pmos stack stays off
 xload 0 pcmd ncmd gn vhv10 out vhv10 vhv vdd3_load 0 kistack10_driver
