@@ -347,13 +347,14 @@ UNITS = {"ns": "ns", "ps": "ps", "pct": "%", "nj": "nJ", "mw": "mW", "ohm": "Ohm
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
-def bench_figures(folder, bench):
+def bench_figures(folder, bench, log="command.log"):
     """{figure: {corner: [values]}} of every `name = number` line that a
-    command bench printed in a run, read from its command.log at each corner."""
+    bench printed in a run, read from its log at each corner (command.log of
+    a command bench, post.log of a deck's post)."""
     found = {}
     root = os.path.join(folder, "spec", bench)
     for corner in sorted(os.listdir(root)) if os.path.isdir(root) else []:
-        path = os.path.join(root, corner, "command.log")
+        path = os.path.join(root, corner, log)
         if not os.path.isfile(path):
             continue
         with open(path) as file:
@@ -367,6 +368,34 @@ def bench_figures(folder, bench):
                     raise ResultsError(f"{path}: {line.strip()} is not a number") from None
                 found.setdefault(f"{bench}.{match.group(1)}", {}).setdefault(corner, []).append(value)
     return found
+
+
+RAIL_CURRENTS = (("vhv10", "VHV10"), ("vhv", "VHV"), ("vdd3", "VDD3"), ("vddl", "VDDL"))
+
+
+def parked_block(folder, source):
+    """Every rail's current in each parked run, one row a run, or [] when
+    the run has no parked bench."""
+    figures = bench_figures(folder, "parked", "post.log")
+    rails = [(rail, label) for rail, label in RAIL_CURRENTS if f"parked.{rail}_current_ua" in figures]
+    if not rails:
+        return []
+    runs = sorted({where for rail, _ in rails for where in figures[f"parked.{rail}_current_ua"]},
+                  key=lambda where: (CORNERS.index(where.split("_temp_")[0]) if where.split("_temp_")[0]
+                                     in CORNERS else len(CORNERS), where))
+    body = []
+    for where in runs:
+        corner, _, temperature = where.partition("_temp_")
+        cells = [corner + (f", {temperature} C" if temperature else "")]
+        for rail, _ in rails:
+            values = figures[f"parked.{rail}_current_ua"].get(where)
+            if not values:
+                raise ResultsError(f"{folder}: parked run {where} has no {rail}_current_ua")
+            cells.append(f"{values[-1]:.3g}")
+        body.append(cells)
+    return ["", f"From the parked bench of {source}, the mean over the second half of the 4 us run. "
+            "A negative current flows back into its rail.", "",
+            *list_table(["Corner", *(f"{label} (uA)" for _, label in rails)], body), ""]
 
 
 def model_figures(rows, values, folder=None):
@@ -520,6 +549,7 @@ def main(arguments):
     if drawn:
         sheet += [f"Drawn area: {', '.join(drawn)}.", ""]
     characteristics = characteristics_block(config, commit, report, rows, runs, schematic, folder)
+    parked = parked_block(folder, f"`signoff run {config}` on the sources of revision {commit}")
 
     for path in files:
         if path.endswith(".md"):
@@ -528,6 +558,8 @@ def main(arguments):
             replace_block(path, name, sheet, lambda text: f".. {text}")
             if characteristics:
                 replace_block(path, f"{name}_characteristics", characteristics, lambda text: f".. {text}")
+            if parked:
+                replace_block(path, f"{name}_parked", parked, lambda text: f".. {text}")
         print(f"kistack.results: {path} written")
     return 0
 

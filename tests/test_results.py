@@ -290,3 +290,31 @@ def test_a_configuration_with_no_drawn_block_has_a_schematic_group(tmp_path, mon
     block = page.read_text().split("begin schematic_characteristics")[1]
     assert "The schematic group is from `signoff run" in block and "every cell from its schematic" in block
     assert "Schematic min" in block and "Extracted min" not in block and "left out" not in block
+
+
+def write_parked(folder, where, text):
+    path = folder / "spec" / "parked" / where
+    path.mkdir(parents=True)
+    (path / "post.log").write_text(text)
+
+
+def test_parked_block_lists_every_rail_of_every_run(tmp_path):
+    from kistack.results import parked_block
+    write_parked(tmp_path, "ff_hot_temp_125", "hv_current_ua = 3\nvhv_current_ua = 3\nvdd3_current_ua = -2.5\n"
+                 "vddl_current_ua = 0.01\n")
+    write_parked(tmp_path, "tt", "hv_current_ua = 1\nvhv_current_ua = 1\nvdd3_current_ua = 120\n"
+                 "vddl_current_ua = 0\n")
+    text = "\n".join(parked_block(str(tmp_path), "a run"))
+    assert "VHV (uA)" in text and "VHV10" not in text
+    cells = [line.strip() for line in text.splitlines() if line.strip().startswith(("* -", "-"))]
+    assert cells[4:8] == ["* - tt", "- 1", "- 120", "- 0"]
+    assert cells[8:12] == ["* - ff_hot, 125 C", "- 3", "- -2.5", "- 0.01"]
+
+
+def test_parked_block_refuses_a_run_without_a_rail(tmp_path):
+    from kistack.results import parked_block
+    write_parked(tmp_path, "tt", "vhv_current_ua = 1\nvdd3_current_ua = 120\n")
+    write_parked(tmp_path, "ss_hot", "vhv_current_ua = 1\n")
+    with pytest.raises(ResultsError, match="ss_hot has no vdd3_current_ua"):
+        parked_block(str(tmp_path), "a run")
+    assert parked_block(str(tmp_path / "none"), "a run") == []
