@@ -144,12 +144,12 @@ The plot generators need matplotlib (doc/plots/requirements.txt, `python3 -m pip
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one subcircuit a file: kistack_driver, kistack_fls, kistack_sls, kistack_nchain, and the top kistack_pulser |
-| benches/ | ngspice decks: pulse, ramp, parked, mismatch, and the block benches driver, fls, fls_mismatch, sls, nchain; in model/ the shifters' noise decks that the model bench runs |
+| circuits/ | one subcircuit a file: kistack_driver, kistack_fls, kistack_sls, kistack_nchain, and the top kistack_pulser; kistack10_driver, kistack10_fls, kistack10_nchain and the top kistack10_pulser of the 10 V pulser |
+| benches/ | ngspice decks: pulse, ramp, parked, mismatch, shortpulse, and the block benches driver, fls, fls_mismatch, sls, nchain; isolbox_breakdown behind the junction ratings; in model/ the shifters' noise decks that the model bench runs; in kistack10/ the same benches for the 10 V pulser |
 | layout/ | the Magic scripts that draw the driver and the FLS from the kit's generators, and the GDS fix-up of the resistor marker layers |
 | kistack/ | raw-file reader, edge and dead-time measurement, device stress, node kicks, the bench post-processing, the merging of extracted fingers, the model and its bench, the deck runner, the noise arithmetic, the results tables and the time-of-flight budget |
 | tests/ | pytest tests of kistack, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/ | the configurations (the pulser, the drawn driver, the drawn FLS), the copies of the locked limits, the pending list, and in crossed/ the configuration of the crossed corners |
+| signoff/ | the configurations (the pulser, the drawn driver, the drawn FLS, the 10 V pulser), the copies of the locked limits, the pending list, and in crossed/ the configuration of the crossed corners |
 | doc/ | datasheet, time-of-flight budget, design review, kick budget, crossed corners, layout notes, design notes, plots and their generators |
 
 ## Licence
