@@ -2,10 +2,12 @@ kistack_sls bench in the 10 V pulser: static shifter from the trigger inverters 
 vdd3 vdd3 0 {vdd}
 vddl vddl 0 {vlogic}
 
-* the driver loads run from rails of their own, so the idle current is the shifter's alone
-vdd3_load vdd3_load 0 {vdd}
-vhv_load vhv_load 0 {vhv}
-vhv10_load vhv10_load 0 {vhv10}
+* the driver loads run from rails of their own, so the idle current is the shifter's alone.
+* They rise over 100 ns, because the operating point of the powered 10 v driver failed at
+* ss_cold.
+vdd3_load vdd3_load 0 pwl(0 0 100n {vdd})
+vhv_load vhv_load 0 pwl(0 0 100n {vhv})
+vhv10_load vhv10_load 0 pwl(0 0 100n {vhv10})
 
 * trigger through the kit inverters, from a logic driver of about 200 ohm
 vtrig trig_src 0 pulse(0 {vlogic} 200n 1n 1n 300n 2u)

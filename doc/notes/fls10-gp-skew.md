@@ -4,4 +4,4 @@ Symptom. After the buffer fix (buf1 PMOS 0.5 um), the FLS bench at ss_hot gave 4
 
 Cause. The halved buf1 PMOS delays the GP rise, while the GP fall still started from a 1 um buf1 NMOS. The charge that the level resistor takes at each edge also makes the setting flip faster than the clearing one, which waits one stage longer for its kick. The spread over mismatch is small, so the miss was the nominal skew.
 
-Fix. The buf1 NMOS was halved to 0.5 um as well, so both buffer edges start equally slowly. The skew became 0.38 ns at tt, 0.65 ns at ss_hot, 0.24 ns at ff_cold and 0.33 ns at ff_hot (runs g_tt, g_ss_hot, g_ff_cold, g_ff_hot), and both delays stay under 6 ns at ss_hot (4.75 and 5.40 ns).
+Fix. The buf1 NMOS was halved to 0.5 um as well, so both buffer edges start equally slowly. The skew became 0.38 ns at tt, 0.65 ns at ss_hot, 0.24 ns at ff_cold and 0.33 ns at ff_hot (bench with a stand-in PCMD gate and MP1, before it was joined to the 10 V driver), and both delays stay under 6 ns at ss_hot (4.75 and 5.40 ns).

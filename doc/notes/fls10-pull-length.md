@@ -1,6 +1,6 @@
 # FLS10: pulsed pull-down drove the latch node below VHV
 
-Symptom. In the FLS bench at tt (run r01_tt) the pulsed pull-down of qb stayed on for 8 ns after the first rising PCMD edge (3005 to 3013 ns) and pulled qb to 5.39 V, 1.2 V below VHV, while q was already at VHV10.
+Symptom. In the FLS bench at tt (first cut, with a stand-in PCMD gate and MP1) the pulsed pull-down of qb stayed on for 8 ns after the first rising PCMD edge (3005 to 3013 ns) and pulled qb to 5.39 V, 1.2 V below VHV, while q was already at VHV10.
 
 Cause. pull_qb is the complement of kick_q, and kick_q returned through a 0.5/1 um NAND PMOS into its 100 fF ramp load, so the pull lasted as long as that slow return. The pulsed input device was 1/0.6 um, several hundred microamps, far more than the 1 um clamp on qb could take once the latch had flipped.
 

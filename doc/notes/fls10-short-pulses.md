@@ -13,7 +13,7 @@ Causes and fixes. Each of the following was found in turn on the same bench.
 
 The setting kick and the clearing pull are taken from one node, dly1, through a nand and a nor, so the two can never be active together, whatever the input. With the stretched delay line the clearing window is never shorter than the setting one, so the latch ends with GP at VHV10 after any pulse.
 
-Results. On the final circuit every check passes at every corner (runs g_tt, g_ss_cold, g_ss_hot, g_ff_cold and g_ff_hot). The worst device stress before the short pulses (ramp, holds and three normal pulses) and over the whole run are given below.
+Results. On the final circuit every check passes at every corner (bench with a stand-in PCMD gate and MP1, before it was joined to the 10 V driver). The worst device stress before the short pulses (ramp, holds and three normal pulses) and over the whole run are given below.
 
 | Corner | short_state_errors | PCMD pulses reached | hv stress before 7.9 us | hv stress, whole run |
 |---|---|---|---|---|
