@@ -132,3 +132,123 @@ The first cut of every block was reviewed on its netlists, the pulse and driver 
      - minor
      - VDD3 runs on the top metals with VHV, VSS and OUT. The drops at peak current, computed from the drawn widths, are 8.7 to 13.4 mV on VDD3, 20.6 to 36.3 mV on VSS at MN1, 17.8 to 29.2 mV on VHV at MP1 and 13 to 25 mV on OUT in the driver, and 11 to 23 mV on VHV and 9 to 15 mV on VDD3 at the FLS buffer.
      - The layout notes of the driver and of the FLS. Capacitance-only extraction does not put these drops in any simulation, so no row covers them.
+
+Review of the 10 V plan
+-----------------------
+
+The section of the plan on the fourth stack was read by one more reviewer against the specification and the plan alone, by hand from the kit's model files. Each finding below was fixed in the plan before the 10 V blocks were built, and the table gives the fix as built. Figures are from the sign-off run of the 10 V pulser, ``signoff run signoff/kistack10.toml``, which simulates every block from its schematic with estimated wire loads, on the sources of revision 6dc662c. The generated table of every row at every corner is in the datasheet, from the later run it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, as built
+     - Covered by
+   * - V1
+     - MN4 in an isolbox whose isolation well sits on VHV10 puts all of VHV10 across the isolbox's inner junction while OUT is low, above its 9.25 V rating at -40 C.
+     - serious
+     - MN4's p-well is on its own source X3 and the isolation well on its own drain OUT, so the inner junction carries only MN4's drain-source voltage and the well edge carries OUT against the substrate. Without the body effect MN4's threshold stays near 0.7 V. A MIM load on X3 keeps the isolation well's coupling from carrying X3 up past G4N (note on the isolbox and X3).
+     - Rows junction_reverse_pulsing, junction_reverse_ramp, junction_reverse_parked and junction_reverse_shortpulse at every corner, worst 87.1 % at ff_cold, on the n+ drain of an FLS10 buffer NMOS at VHV10, and the driver bench's row driver_junction_reverse. The planted fault ties the isolation well to VHV10, and that row catches it.
+   * - V2
+     - MP2 in MP1's well with Y1 left to settle while OUT is low carries 3.69 V static at ff through its body effect.
+     - serious
+     - A hold NMOS gated by GP (xmn_hy1, 32 um) keeps Y1 at VHV while MP1 is off. MP2 then sits in its own well on Y1, because in MP1's well its body effect put 4.14 V on it at the start of the rising edge at ff_cold (note on MP2's edge start). MP2 is twice MP3, so that Y2's lead over Y1 on the falling edge keeps MP2's drain junction under 0.3 V.
+     - Driver bench peak of each stack device: MP2 3.476 V at ff_cold and 3.540 V at ff_hot. Row hv_stress_pulsing, met at every corner.
+   * - V3
+     - The rising delay budget of 23 ns on the schematic at ss_hot leaves nothing for the wiring of the drawn blocks.
+     - serious
+     - The detector and PCMD gate are faster (detector_ns, GN at MN1's threshold to PCMD, 2.31 ns at ss_hot against 3.27 ns with the 6.6 V sizes), and the chain drives GN down harder. The rising delay is 20.70 ns at ss_hot on the schematic against the 20.5 ns budget, and the rising dead time 6.74 ns there.
+     - Row delay_rise at every corner; driver bench figures detector_ns and gn_trip_v.
+   * - V4
+     - The FLS10 kick gates rest on VHV10, so the rail ramp couples three times VDD3 into the kick NAND's drain and forward-biases it.
+     - serious
+     - 100 fF MIM loads on both kick nodes.
+     - Row junction_ramp: the kick nodes are not the worst junction at any corner. The row is missed at G3N's clamp in the driver (pending, below).
+   * - V5
+     - A static level branch of the 6.6 V FLS's size draws 0.48 mW from VHV in FLS10 and misses the parked stretch row 14 times.
+     - serious
+     - The level branches only hold the state (about 0.5 uA through a 4 MOhm rhigh), and the flip is done by pulsed pull-downs and kicks from one delay line (notes on the FLS10 level branch and pull length). FLS10 draws 34 uW from its rails while pulsing at tt (driver bench, gp_drive_mw).
+     - Row power at tt, 2.85 mW. The parked stretch row is missed at 6.4 to 12.0 uA, but from the driver's PMOS tap divider, not from FLS10.
+   * - V6
+     - Clamps of the 6.6 V kind cannot serve two taps: a clamp gated by OUT that holds G4N at VDD3 sees 6.9 V.
+     - minor
+     - a = 0.5 on both sides and clamps span by span: G4N onto G3N gated by OUT, G3N onto VDD3 gated by G4P, G3N onto G3P gated by G4N while OUT is high, and the mirror on the PMOS side (note on the tap clamps).
+     - Driver bench stress, 3.556 V at ff_cold and 3.553 V at ff_hot over every device of the bench.
+   * - V7
+     - MN4 reaches 3.63 V at the start of the falling edge at ff_cold with b = 0.85.
+     - minor
+     - The isolbox removes MN4's body effect, which the finding assumed, so the edge-start voltage moves onto MN3 instead: with b = 0.9 MN3 reached 3.596 V at ff_hot. b is 0.85 on the NMOS side and 0.9 on the PMOS side.
+     - Driver bench peaks at ff_cold: MN4 3.466 V, MN3 3.469 V.
+   * - V8
+     - If only MN1 and MP1 grow, MP2 still limits the rise to about 20 ns at ss_hot.
+     - minor
+     - Every stack device is about 4/3 of its 6.6 V counterpart or more: MN1 54, MN2 135, MN3 and MN4 160, MP1 105, MP2 900, MP3 and MP4 450 um.
+     - Stretch row rise_time at ss_hot, 12.9 ns against 15 ns.
+
+Review of the drawn pulser
+--------------------------
+
+The drawn and extracted 6.6 V pulser, its model and its datasheet were reviewed on a clean-clone CI run and as a new user meets the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, as built
+     - Covered by
+   * - D1
+     - Nothing held a junction's reverse bias or a MIM's voltage against its rating.
+     - serious
+     - kistack.stress measures each junction's worst reverse bias as a share of its breakdown and each MIM's worst voltage as a share of its rating, from the process specification's figures and the kit's isolbox model where the specification gives none (note on device ratings). Project rows at 90 % in both pulsers.
+     - Rows junction_reverse_* and mim_voltage_* on the pulse, ramp, parked and short-pulse benches at every corner, both pulsers; tests in tests/test_stress.py with known answers in both orders and garbled inputs. The 6.6 V pulser's worst is about 59 % and 35 %.
+   * - D2
+     - The drawn 6.6 V pulser's rising delay is 29.13 ns of 30 at ss_hot.
+     - serious
+     - Rides with the drawing of the 10 V blocks, whose detector and PCMD gate are built faster (V3) so that the lesson carries back.
+     - Rows delay_rise and dead_rise at ss_hot, next work.
+   * - D3
+     - make pulse failed on a fresh clone, the plots' requirement was not named, and make signoff ran one configuration of three.
+     - minor
+     - Every simulation target draws the blocks first, make signoff runs every configuration as CI does, doc/plots/requirements.txt names matplotlib, and the README has a table of what each target runs.
+     - make setup and make pulse on a fresh clone with an empty HOME, exit 0, on revision 6aa4315.
+   * - D4
+     - A layout page quoted a figure that the sign-off run did not give.
+     - minor
+     - Rides with the drawing of the 10 V blocks.
+     - Next work.
+   * - D5
+     - At ss_cold with the high rails the drawn FLS's last buffer NMOS reaches 3.602 V.
+     - minor
+     - FLS10's buffer carries the 8 fF of buf1 to buf2 wiring as an estimate in its schematic and halves buf1 (note on the FLS10 buffer kick). The 6.6 V FLS is mended with the drawing of the 10 V blocks.
+     - make crossed, next work.
+   * - D6
+     - OUT creeps up by about 0.4 V in the rising dead time, unexplained.
+     - minor
+     - The middle-node holds pre-charge OUT from VDD3 through the stack, and it is kept on purpose (note on the dead-time pre-charge). The pulse and driver benches print how far OUT moves in each dead time.
+     - Figures out_dead_rise_v and out_dead_fall_v: 0.369 and 0.341 V on the drawn 6.6 V pulser at tt, 0.74 and 0.63 V on the 10 V pulser at tt.
+   * - D7
+     - The results tables named the checkout's revision and left the measures out of their input check.
+     - minor
+     - Each run's sources are stamped before it (make signoff, make schematic and CI), and the tables name the stamped revision and refuse a run whose circuits, benches, measures, configurations or pending list have changed.
+     - tests/test_results.py.
+   * - D8
+     - Trigger pulses shorter than the pulser's own path overstress the FLS and the PCMD gate.
+     - serious
+     - A short-pulse bench in both pulsers (1 to 40 ns, alone and 10 ns after a normal pulse). FLS10 cannot overlap its setting kick and its clearing pull, and stretches a short pulse rather than swallowing it. The 6.6 V pulser's fix needs its drawn FLS and driver changed and rides with D2 and D5.
+     - Rows shortpulse_hv_stress and shortpulse_junction at every corner, both pulsers, pending with their figures.
+   * - D9
+     - Rail orders other than the joint ramp were never run.
+     - minor
+     - Rides with the drawing of the 10 V blocks.
+     - Next work.
+   * - D10
+     - The parked bench measured VHV alone, while VDD3 carries most of the parked draw.
+     - minor
+     - The parked bench prints every rail's current, and the datasheet gives them for both pulsers.
+     - Parked bench, every corner and at 125 C.
