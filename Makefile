@@ -1,5 +1,6 @@
 CONFIG ?= signoff/kistack.toml
-CONFIGS = signoff/kistack.toml signoff/kistack_driver.toml signoff/kistack_fls.toml signoff/kistack10.toml
+CONFIGS = signoff/kistack.toml signoff/kistack_driver.toml signoff/kistack_fls.toml signoff/kistack10.toml \
+    signoff/kistack10_driver.toml signoff/kistack10_fls.toml
 BENCH ?= pulse
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
