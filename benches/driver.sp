@@ -29,7 +29,7 @@ xmn_vt vt_drain vt_gate 0 0 sg13_hv_nmos w=40u l=0.6u ng=16
 .meas tran gn_trip_v find v(gn) when v(xdut.mn1_off)='vdd/2' rise=2
 
 .control
-tran 0.1n 1200n 200n
+tran 0.1n 1200n 200n 0.5n
 write driver.raw
 .endc
 .end

@@ -38,7 +38,7 @@ save in3 pcmd gp out vhv vdd3 vhv_fls vdd3_fls i(vmhv) i(vm3)
 + xdut.kick_q xdut.kick_q_s xdut.kick_qb xdut.kick_qb_s xdut.kgate_q xdut.kgate_qb
 + xdut.foot_q xdut.casc_q xdut.bias_q xdut.foot_qb xdut.casc_qb xdut.bias_qb
 + xdut.q xdut.qb xdut.buf1 xdut.buf2
-tran 0.1n 8u
+tran 0.1n 8u 0 0.5n
 write fls.raw
 
 * thresholds

@@ -16,7 +16,7 @@ rcmut out 0 80k
 
 .save v(trig) v(out) v(vhv) v(vddl)
 .control
-tran 0.1n 1200n 300n
+tran 0.1n 1200n 300n 0.5n
 write mismatch.raw
 .endc
 .end

@@ -18,7 +18,7 @@ rcmut out 0 80k
 .include circuits/kistack_pulser.spice
 
 .control
-tran 0.1n 2850n 300n
+tran 0.1n 2850n 300n 0.5n
 write pulse.raw
 .endc
 .end

@@ -29,7 +29,7 @@ rcmut out 0 80k
 .include circuits/kistack_pulser.spice
 
 .control
-tran 0.1n 5000n 300n
+tran 0.1n 5000n 300n 0.5n
 write shortpulse.raw
 .endc
 .end

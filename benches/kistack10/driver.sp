@@ -39,7 +39,7 @@ vvt_drain vt_drain 0 {vdd}
 xmn_vt vt_drain vt_gate 0 0 sg13_hv_nmos w=54u l=0.6u ng=18
 
 .control
-tran 0.1n 1200n 200n
+tran 0.1n 1200n 200n 0.5n
 write driver.raw
 
 * rails and levels

@@ -26,7 +26,7 @@ cw_gp gp 0 50f
 .control
 set num_threads=1
 save pcmd gp vhv vhv10 vdd3
-tran 0.1n 800n
+tran 0.1n 800n 0 0.5n
 
 let vdd_v = -1
 let vhv_v = -1

@@ -17,7 +17,7 @@ rcmut out 0 80k
 
 .save v(trig) v(out) v(vhv10) v(vddl)
 .control
-tran 0.1n 1200n 300n
+tran 0.1n 1200n 300n 0.5n
 write mismatch.raw
 .endc
 .end

@@ -22,7 +22,7 @@ rcmut out 0 80k
 .control
 set num_threads=1
 save in gn xdut.n1 xdut.n2 xdut.n3 out vdd3 vdd3#branch
-tran 50p 800n
+tran 50p 800n 0 0.25n
 write nchain.raw
 
 let half = v(vdd3)[length(vdd3) - 1] / 2

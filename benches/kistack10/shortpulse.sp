@@ -30,7 +30,7 @@ rcmut out 0 80k
 .include circuits/kistack10_pulser.spice
 
 .control
-tran 0.1n 5000n 300n
+tran 0.1n 5000n 300n 0.5n
 write shortpulse.raw
 .endc
 .end
