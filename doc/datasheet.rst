@@ -606,6 +606,8 @@ From the parked bench of `signoff run signoff/kistack.toml` on the sources of re
 Timing model
 ------------
 
+The delay of each block is budgeted along the edge's path, and the power line by line, in `Delay and power budgets <budgets.rst>`_, for both pulsers.
+
 The model (kistack/model.py) predicts the delays at a corner and a load that no bench has run. Each edge is the sum of the delays along its own path, each from 50 % of one node to 50 % of the next, so the terms add up:
 
 .. list-table::

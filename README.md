@@ -218,7 +218,7 @@ The plot generators need matplotlib (doc/plots/requirements.txt, `python3 -m pip
 | kistack/ | raw-file reader, edge and dead-time measurement, device stress, node kicks, the bench post-processing, the merging of extracted fingers, the model and its bench, the deck runner, the noise arithmetic, the results tables and the time-of-flight budget |
 | tests/ | pytest tests of kistack, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations (the pulser, the drawn driver, the drawn FLS, the 10 V pulser), the copies of the locked limits, the pending list, and in crossed/ the configuration of the crossed corners |
-| doc/ | datasheet, time-of-flight budget, design review, kick budget, crossed corners, layout notes, design notes, plots and their generators |
+| doc/ | datasheet, delay and power budgets, time-of-flight budget, design review, kick budget, crossed corners, layout notes, design notes, plots and their generators |
 
 ## Licence
 
