@@ -2461,3 +2461,9 @@ From the parked bench of `signoff run signoff/kistack10.toml` on the sources of 
      - 0.022
 
 .. results: end kistack10_parked
+
+Power is the binding row of the 10 V pulser. The table below gives each line of its power budget (`Delay and power budgets <budgets.rst>`_, 10 V pulser) as its bench measures it at tt. The driver bench drives the driver with FLS10 and the chain as its loads into the CMUT and measures each block's rails apart. The dividers' power is the mean of V^2 / R over every rhigh unit, with R from a unit of the same size that the bench biases at the corner. The capacitor lines are estimates, and the SLS line comes from the SLS bench at one trigger pulse and its bias, scaled to 1.25 MHz.
+
+.. results: begin kistack10_power
+
+.. results: end kistack10_power

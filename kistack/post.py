@@ -6,6 +6,7 @@ import numpy as np
 from kistack.edges import (PULSE_FIGURES, crossings, dead_time_moves, dead_time_windows, good_pulses_pct,
                            pulse_measurements, value_at, worst)
 from kistack.netlist import flatten, read_netlist
+from kistack.power import capacitor_watts, divider_watts, reference_ohms, touches
 from kistack.raw import read_raw
 from kistack.stress import RATING_FIGURES, STRESS_FIGURES, device_stress, stress_figures
 
@@ -79,8 +80,10 @@ def report_dead_times(raw, prefix, hv):
                                 raw.signal("vdd3"), raw.signal(hv))
     for name, (starts, ends) in windows.items():
         report(name, float(np.min(ends - starts)) * 1e9)
-    for name, value in dead_time_moves(raw.time, np.real(raw.signal("out")), windows).items():
+    moves = dead_time_moves(raw.time, np.real(raw.signal("out")), windows)
+    for name, value in moves.items():
         report(name, value)
+    return moves
 
 
 def pulse(folder, hv):
@@ -141,6 +144,31 @@ def shortpulse(folder, hv):
     report_out_final(raw, hv)
 
 
+def sls_energy(raw):
+    """Bias power of the SLS bench's own rails before the trigger, and the
+    energy of one trigger pulse beyond it, over the same windows as the
+    model bench."""
+    rails = [rail for rail in ("vdd3", "vddl") if f"i({rail})" in raw.index]
+    if "vdd3" not in rails:
+        raise BenchError("the raw file has no current of vdd3, so the SLS power cannot be measured")
+    start, stop = SLS_PULSE
+    if raw.time[-1] < stop:
+        raise BenchError(f"the run ends at {raw.time[-1] * 1e9:.1f} ns, before the SLS pulse window ends")
+    power = -sum(np.real(raw.signal(rail)) * np.real(raw.signal(f"i({rail})")) for rail in rails)
+    static = window_mean(raw.time, power, SLS_IDLE[0], SLS_IDLE[1])
+    energy = (window_mean(raw.time, power, start, stop) - static) * (stop - start)
+    return static, energy
+
+
+def sls(folder, hv):
+    raw = read_raw(os.path.join(folder, "sls.raw"))
+    report_stress(raw, folder, HV_FIGURES, under=DUT)
+    static, energy = sls_energy(raw)
+    report("static_uw", static * 1e6)
+    report("pulse_energy_pj", energy * 1e12)
+    report("power_uw", (static + energy / PERIOD) * 1e6)
+
+
 def mismatch(folder, hv):
     raw = read_raw(os.path.join(folder, "mismatch.raw"))
     pulses = pulse_measurements(raw.time, raw.signal("out"), raw.signal("trig"),
@@ -164,7 +192,7 @@ def driver(folder, hv):
                                 raw.signal(hv))
     for name in ("rise_ns", "fall_ns", "delay_rise_ns", "delay_fall_ns"):
         report(name, worst(pulses, name))
-    report_dead_times(raw, "", hv)
+    moves = report_dead_times(raw, "", hv)
 
     stack = STACKS[hv]
 
@@ -192,20 +220,49 @@ def driver(folder, hv):
             report(f"{name[1:]}_peak_v", stress.value)
             print(f"{name[1:]}_peak_v at: {stress.pair} {stress.time * 1e9:.3f} ns")
 
+    if "power_lines" in stack:
+        report_power_lines(raw, folder, devices, pulses[0], stack["power_lines"])
+
+        # the x1 hold lifts out from vdd3 in the rising dead time, charge that mp1 need not bring
+        vdd3_level = float(np.real(vdd3)[-1])
+        report("precharge_mw", LOAD_FARAD * moves["out_dead_rise_v"] * vdd3_level / PERIOD * 1e3)
+
+
+def report_power_lines(raw, folder, devices, pulse, groups):
+    """The driver's dividers and capacitors over the first period, the
+    capacitors grouped by the nodes that they touch."""
+    start = pulse["trigger_rise_ns"] * 1e-9 - 10e-9
+    stop = start + PERIOD
+    everything = flatten(read_netlist(os.path.join(folder, "run.sp")))
+    ohms = reference_ohms(raw, everything)
+    report("divider_mw", divider_watts(raw, devices, ohms, start, stop) * 1e3)
+    left = list(devices)
+    for group, nodes in groups.items():
+        chosen = [device for device in left if touches(device, nodes)]
+        left = [device for device in left if device not in chosen]
+        report(f"{group}_capacitor_mw", capacitor_watts(raw, chosen, start, stop) * 1e3)
+    report("logic_capacitor_mw", capacitor_watts(raw, left, start, stop) * 1e3)
+
 
 DUT = "xdut."
 STACKS = {
     "vhv": {"devices": ("xmn1", "xmn2", "xmn3", "xmp1", "xmp2", "xmp3"),
             "top": ("g3n", "x2"), "gates": ("g3n", "g3p")},
     "vhv10": {"devices": ("xmn1", "xmn2", "xmn3", "xmn4", "xmp1", "xmp2", "xmp3", "xmp4"),
-              "top": ("g4n", "x3"), "gates": ("g3n", "g4n", "g3p", "g4p")},
+              "top": ("g4n", "x3"), "gates": ("g3n", "g4n", "g3p", "g4p"),
+              "power_lines": {"tap": ("g3n", "g4n", "g3p", "g4p"),
+                              "middle_node": ("x1", "x2", "x3", "y1", "y2", "y3")}},
 }
+PERIOD = 800e-9
+LOAD_FARAD = 15e-12
+SLS_IDLE = (100e-9, 190e-9)
+SLS_PULSE = (190e-9, 1500e-9)
 HV_FIGURES = ("hv_stress_v", "junction_forward_v")
 
 BENCHES = {"pulse": pulse, "driver": driver, "ramp": ramp, "parked": parked, "mismatch": mismatch,
            "shortpulse": shortpulse,
            "fls": block("fls", HV_FIGURES), "nchain": block("nchain", HV_FIGURES),
-           "sls": block("sls", HV_FIGURES)}
+           "sls": sls}
 
 
 def main(arguments):

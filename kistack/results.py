@@ -398,6 +398,45 @@ def parked_block(folder, source):
             *list_table(["Corner", *(f"{label} (uA)" for _, label in rails)], body), ""]
 
 
+POWER_LINES = (
+    ("Whole pulser, every rail", "pulse", "pulse.power_mw", 1.0),
+    ("Driver bench, every rail of the driver", "driver", "driver.driver_mw", 1.0),
+    ("CMUT capacitance, C V^2 f from the swing of OUT", "driver", "driver.cmut_cv2f_mw", 1.0),
+    ("CMUT resistance, mean of OUT^2 over 80 kOhm", "driver", "driver.cmut_r_mw", 1.0),
+    ("Driver's own, its rails less the two CMUT lines", "driver", "driver.driver_own_mw", 1.0),
+    ("of which the dividers, V^2 / R of every rhigh unit", "driver", "driver.divider_mw", 1.0),
+    ("of which the tap capacitors, C dV^2 f (estimate)", "driver", "driver.tap_capacitor_mw", 1.0),
+    ("of which the middle-node capacitors, C dV^2 f (estimate)", "driver", "driver.middle_node_capacitor_mw", 1.0),
+    ("of which the logic loads, C dV^2 f (estimate)", "driver", "driver.logic_capacitor_mw", 1.0),
+    ("Dead-time pre-charge of OUT, drawn from VDD3 in place of VHV10", "driver", "driver.precharge_mw", 1.0),
+    ("Gate drive of MN1, the chain's VDD3", "driver", "driver.gn_drive_mw", 1.0),
+    ("FLS10 and its buffer into MP1, its three rails", "driver", "driver.gp_drive_mw", 1.0),
+    ("SLS and trigger inverters at 1.25 MHz, VDD3 and VDDL", "sls", "sls.power_uw", 1e-3),
+)
+
+
+def power_block(folder, source, corner="tt"):
+    """Each line of the power budget as its bench measured it at one corner,
+    or [] when the run does not split the driver's power."""
+    figures = {}
+    for bench in ("pulse", "driver", "sls"):
+        for log in ("run.log", "post.log"):
+            figures |= bench_figures(folder, bench, log)
+    if "driver.divider_mw" not in figures:
+        return []
+    body = []
+    for label, bench, figure, scale in POWER_LINES:
+        values = figures.get(figure, {}).get(corner)
+        if not values:
+            raise ResultsError(f"{folder}: the {bench} bench has no {figure.split('.')[1]} at {corner}")
+        body.append([label, bench, f"{values[-1] * scale:.3g}"])
+    return ["", f"From the benches of {source}, at {corner}, over one 800 ns period. The estimates count "
+            "each capacitor as charged once a period through the stack from a rail. Because the taps and "
+            "middle nodes pass charge to one another, they add up to more than the driver's own line, "
+            "which is measured.", "",
+            *list_table(["Line", "Bench", "Power (mW)"], body), ""]
+
+
 def model_figures(rows, values, folder=None):
     """{figure: (row, by_where)} of every model figure, from the rows that
     judge one and from the model bench's own logs in the run folder."""
@@ -550,6 +589,7 @@ def main(arguments):
         sheet += [f"Drawn area: {', '.join(drawn)}.", ""]
     characteristics = characteristics_block(config, commit, report, rows, runs, schematic, folder)
     parked = parked_block(folder, f"`signoff run {config}` on the sources of revision {commit}")
+    power = power_block(folder, f"`signoff run {config}` on the sources of revision {commit}")
 
     for path in files:
         if path.endswith(".md"):
@@ -560,6 +600,8 @@ def main(arguments):
                 replace_block(path, f"{name}_characteristics", characteristics, lambda text: f".. {text}")
             if parked:
                 replace_block(path, f"{name}_parked", parked, lambda text: f".. {text}")
+            if power:
+                replace_block(path, f"{name}_power", power, lambda text: f".. {text}")
         print(f"kistack.results: {path} written")
     return 0
 

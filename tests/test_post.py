@@ -321,12 +321,23 @@ def test_driver_with_an_inner_node_missing(trapezoid, write_raw, driver_folder, 
 
 @pytest.mark.parametrize("bench", ["fls", "sls", "nchain"])
 def test_block_stress_counts_the_block_alone(bench, trapezoid, write_raw, driver_folder, capsys):
-    write_raw(driver_signals(trapezoid), f"{bench}.raw", folder=driver_folder)
+    signals = driver_signals(trapezoid)
+    if bench == "sls":
+        # the sls bench runs to 1.6 us and draws 1 uA of bias from vdd3
+        signals = {name: np.concatenate([values, np.full(7000, values[-1])]) for name, values in signals.items()}
+        signals["time"] = np.arange(len(signals["time"])) * 0.1e-9
+        signals["i(vdd3)"] = np.full(len(signals["time"]), -1e-6)
+    write_raw(signals, f"{bench}.raw", folder=driver_folder)
     code, out, err = run(bench, capsys)
 
     assert code == 0, err
-    assert figures(out) == {"hv_stress_v": pytest.approx(5.5, abs=1e-3),
-                            "junction_forward_v": pytest.approx(1.1, abs=1e-3)}
+    measured = figures(out)
+    assert {name: measured.pop(name) for name in ("hv_stress_v", "junction_forward_v")} == {
+        "hv_stress_v": pytest.approx(5.5, abs=1e-3), "junction_forward_v": pytest.approx(1.1, abs=1e-3)}
+    if bench == "sls":
+        assert measured == {"static_uw": pytest.approx(3.3), "pulse_energy_pj": pytest.approx(0, abs=1e-6),
+                            "power_uw": pytest.approx(3.3)}
+    assert measured == {} or bench == "sls"
     assert "hv_stress_v worst: xdut." in out
 
 

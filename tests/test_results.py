@@ -292,10 +292,14 @@ def test_a_configuration_with_no_drawn_block_has_a_schematic_group(tmp_path, mon
     assert "Schematic min" in block and "Extracted min" not in block and "left out" not in block
 
 
+def write_bench_log(folder, bench, corner, log, text):
+    path = folder / "spec" / bench / corner
+    path.mkdir(parents=True, exist_ok=True)
+    (path / log).write_text(text)
+
+
 def write_parked(folder, where, text):
-    path = folder / "spec" / "parked" / where
-    path.mkdir(parents=True)
-    (path / "post.log").write_text(text)
+    write_bench_log(folder, "parked", where, "post.log", text)
 
 
 def test_parked_block_lists_every_rail_of_every_run(tmp_path):
@@ -318,3 +322,34 @@ def test_parked_block_refuses_a_run_without_a_rail(tmp_path):
     with pytest.raises(ResultsError, match="ss_hot has no vdd3_current_ua"):
         parked_block(str(tmp_path), "a run")
     assert parked_block(str(tmp_path / "none"), "a run") == []
+
+
+POWER_LOGS = (
+    ("pulse", "post.log", "power_mw = 2.85\n"),
+    ("driver", "run.log", "driver_mw = 2.81\ncmut_cv2f_mw = 1.83\ncmut_r_mw = 0.58\ndriver_own_mw = 0.4\n"
+                          "gn_drive_mw = 0.005\ngp_drive_mw = 0.034\n"),
+    ("driver", "post.log", "divider_mw = 0.12\ntap_capacitor_mw = 0.2\nmiddle_node_capacitor_mw = 0.13\n"
+                           "logic_capacitor_mw = 0.01\nprecharge_mw = 0.046\n"),
+    ("sls", "post.log", "power_uw = 4.3\n"),
+)
+
+
+def test_power_block_gives_every_line_at_tt(tmp_path):
+    from kistack.results import power_block
+    for bench, log, text in POWER_LOGS:
+        write_bench_log(tmp_path, bench, "tt", log, text)
+        write_bench_log(tmp_path, bench, "ff_hot", log, text.replace("= ", "= 9"))
+    text = "\n".join(power_block(str(tmp_path), "a run"))
+    cells = [line.strip() for line in text.splitlines() if line.strip().startswith(("* -", "-"))]
+    assert cells[3:6] == ["* - Whole pulser, every rail", "- pulse", "- 2.85"]
+    assert cells[-3:] == ["* - SLS and trigger inverters at 1.25 MHz, VDD3 and VDDL", "- sls", "- 0.0043"]
+    assert "- 9" not in text
+
+
+def test_power_block_refuses_a_missing_line(tmp_path):
+    from kistack.results import power_block
+    assert power_block(str(tmp_path), "a run") == []
+    for bench, log, text in POWER_LOGS:
+        write_bench_log(tmp_path, bench, "tt", log, text.replace("gp_drive_mw = 0.034\n", ""))
+    with pytest.raises(ResultsError, match="driver bench has no gp_drive_mw at tt"):
+        power_block(str(tmp_path), "a run")

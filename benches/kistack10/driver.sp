@@ -33,6 +33,13 @@ cw_gp gp 0 50f
 ccmut out 0 15p
 rcmut out 0 80k
 
+* rhigh units of the two tap dividers at this corner, biased about as in the dividers,
+* for the dividers' power
+vr_ref1 r_ref1 0 0.5
+xr_ref1 r_ref1 0 0 rhigh w=0.5u l=16.6u
+vr_ref2 r_ref2 0 1
+xr_ref2 r_ref2 0 0 rhigh w=0.5u l=33.2u
+
 * mn1's threshold at this corner, gn at 100 na w/l with vdd3 across it, from a copy of mn1
 vvt_gate vt_gate 0 pwl(0 0 200n 0 1200n 1.2)
 vvt_drain vt_drain 0 {vdd}

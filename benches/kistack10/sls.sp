@@ -51,7 +51,7 @@ rcmut1 out1 0 80k
 
 .control
 set num_threads=1
-save trig a ab y xdut.q xdut.qb xdut.yb y0 y1 vdd3 vddl vdd3#branch
+save trig a ab y xdut.q xdut.qb xdut.yb y0 y1 vdd3 vddl vdd3#branch vddl#branch
 tran 50p 1.6u 0 0.25n
 write sls.raw
 
