@@ -399,19 +399,19 @@ def parked_block(folder, source):
 
 
 POWER_LINES = (
-    ("Whole pulser, every rail", "pulse", "pulse.power_mw", 1.0),
-    ("Driver bench, every rail of the driver", "driver", "driver.driver_mw", 1.0),
-    ("CMUT capacitance, C V^2 f from the swing of OUT", "driver", "driver.cmut_cv2f_mw", 1.0),
-    ("CMUT resistance, mean of OUT^2 over 80 kOhm", "driver", "driver.cmut_r_mw", 1.0),
-    ("Driver's own, its rails less the two CMUT lines", "driver", "driver.driver_own_mw", 1.0),
-    ("of which the dividers, V^2 / R of every rhigh unit", "driver", "driver.divider_mw", 1.0),
-    ("of which the tap capacitors, C dV^2 f (estimate)", "driver", "driver.tap_capacitor_mw", 1.0),
-    ("of which the middle-node capacitors, C dV^2 f (estimate)", "driver", "driver.middle_node_capacitor_mw", 1.0),
-    ("of which the logic loads, C dV^2 f (estimate)", "driver", "driver.logic_capacitor_mw", 1.0),
-    ("Dead-time pre-charge of OUT, drawn from VDD3 in place of VHV10", "driver", "driver.precharge_mw", 1.0),
-    ("Gate drive of MN1, the chain's VDD3", "driver", "driver.gn_drive_mw", 1.0),
-    ("FLS10 and its buffer into MP1, its three rails", "driver", "driver.gp_drive_mw", 1.0),
-    ("SLS and trigger inverters at 1.25 MHz, VDD3 and VDDL", "sls", "sls.power_uw", 1e-3),
+    ("Whole pulser, every rail", "pulse.power_mw", 1.0),
+    ("Driver bench, every rail of the driver", "driver.driver_mw", 1.0),
+    ("CMUT capacitance, C V^2 f from the swing of OUT", "driver.cmut_cv2f_mw", 1.0),
+    ("CMUT resistance, mean of OUT^2 over 80 kOhm", "driver.cmut_r_mw", 1.0),
+    ("Driver's own, its rails less the two CMUT lines", "driver.driver_own_mw", 1.0),
+    ("of which the dividers, V^2 / R of every rhigh unit", "driver.divider_mw", 1.0),
+    ("of which the tap capacitors, C dV^2 f (estimate)", "driver.tap_capacitor_mw", 1.0),
+    ("of which the middle-node capacitors, C dV^2 f (estimate)", "driver.middle_node_capacitor_mw", 1.0),
+    ("of which the logic loads, C dV^2 f (estimate)", "driver.logic_capacitor_mw", 1.0),
+    ("Dead-time pre-charge of OUT, drawn from VDD3 in place of VHV10", "driver.precharge_mw", 1.0),
+    ("Gate drive of MN1, the chain's VDD3", "driver.gn_drive_mw", 1.0),
+    ("FLS10 and its buffer into MP1, its three rails", "driver.gp_drive_mw", 1.0),
+    ("SLS and trigger inverters at 1.25 MHz, VDD3 and VDDL", "sls.power_uw", 1e-3),
 )
 
 
@@ -425,10 +425,11 @@ def power_block(folder, source, corner="tt"):
     if "driver.divider_mw" not in figures:
         return []
     body = []
-    for label, bench, figure, scale in POWER_LINES:
+    for label, figure, scale in POWER_LINES:
+        bench, name = figure.split(".")
         values = figures.get(figure, {}).get(corner)
         if not values:
-            raise ResultsError(f"{folder}: the {bench} bench has no {figure.split('.')[1]} at {corner}")
+            raise ResultsError(f"{folder}: the {bench} bench has no {name} at {corner}")
         body.append([label, bench, f"{values[-1] * scale:.3g}"])
     return ["", f"From the benches of {source}, at {corner}, over one 800 ns period. The estimates count "
             "each capacitor as charged once a period through the stack from a rail. Because the taps and "
