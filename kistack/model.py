@@ -13,7 +13,10 @@ measured at one corner by a block bench into the block's real load:
 
 Every delay runs from 50 % to 50 % of its nodes' swings, so the terms of one
 path add up. A stack term is split into a gate delay and the on-resistance
-charging the load, which lets the edges follow the CMUT capacitance.
+charging the load, which lets the edges follow the CMUT capacitance. No term
+counts the devices of a stack, so the same equations serve the 6.6 V pulser
+(three high, OUT to VHV) and the 10 V pulser (four high, OUT to VHV10), with
+vhv the rail that OUT swings to.
 """
 import math
 from dataclasses import dataclass, fields
@@ -35,7 +38,8 @@ class ModelError(Exception):
 class Parameters:
     """One corner's terms. Delays in ns, resistances in ohm, capacitance in
     pF, energy in nJ, power in mW, noise in uV and slews in V/ns. The FLS noise and slew are those of PCMD's
-    rising edge, the one on the output's rising path."""
+    rising edge, the one on the output's rising path. vhv is the rail that OUT
+    swings to, VHV10 in the 10 V pulser."""
 
     sls_rise_ns: float
     sls_fall_ns: float

@@ -1,31 +1,65 @@
 """Model bench: the block benches and the whole pulser at one corner, the
 model's terms taken from the blocks, and its delays held against the pulser's.
 
-Run by signoff as a command bench; it reads SIGNOFF_HEADER, SIGNOFF_NETLIST
-and SIGNOFF_DIR, so the drawn blocks are their extracted netlists.
+Run by signoff as a command bench, `python3 -m kistack.modelbench [HV_RAIL]`,
+with vhv for the 6.6 V pulser (the default) and vhv10 for the 10 V pulser; it
+reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, so the drawn blocks are
+their extracted netlists.
 """
 import os
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
 from kistack import model
 from kistack.deck import run_deck
 from kistack.edges import crossings, pulse_measurements
-from kistack.post import BenchError, average_power, report, window_mean
+from kistack.post import BenchError, average_power, report, sls_energy, window_mean
 from kistack.raw import read_raw
 
-DECKS = {
-    "sls": "benches/sls.sp",
-    "nchain": "benches/nchain.sp",
-    "driver": "benches/driver.sp",
-    "pulse": "benches/pulse.sp",
-    "sls_noise": "benches/model/sls_noise.sp",
-    "fls_noise": "benches/model/fls_noise.sp",
-}
-NOISE_FIGURES = {
-    "sls_noise": ("input_noise_uv", "slew_v_per_ns_rise", "slew_v_per_ns_fall"),
-    "fls_noise": ("input_noise_uv_rise", "slew_v_per_ns_rise"),
+
+@dataclass(frozen=True)
+class Pulser:
+    """The rail that OUT swings to, the one under it on which GP rests while
+    MP1 is on, every rail whose power the driver bench counts, the decks in
+    the order they run, and the figures that each noise deck must print."""
+
+    hv: str
+    gp_low: str
+    rails: tuple
+    decks: dict
+    figures: dict
+
+
+SLS_NOISE_FIGURES = ("input_noise_uv", "slew_v_per_ns_rise", "slew_v_per_ns_fall")
+
+PULSERS = {
+    "vhv": Pulser("vhv", "vdd3", ("vhv", "vdd3"), {
+        "sls": "benches/sls.sp",
+        "nchain": "benches/nchain.sp",
+        "driver": "benches/driver.sp",
+        "pulse": "benches/pulse.sp",
+        "sls_noise": "benches/model/sls_noise.sp",
+        "fls_noise": "benches/model/fls_noise.sp",
+    }, {
+        "sls_noise": SLS_NOISE_FIGURES,
+        "fls_noise": ("input_noise_uv_rise", "slew_v_per_ns_rise"),
+    }),
+    # the 10 V shifter's held and pulsing copies failed their operating point together, so they
+    # are two decks and the slew is read here
+    "vhv10": Pulser("vhv10", "vhv", ("vhv10", "vhv", "vdd3"), {
+        "sls": "benches/kistack10/sls.sp",
+        "nchain": "benches/kistack10/nchain.sp",
+        "driver": "benches/kistack10/driver.sp",
+        "pulse": "benches/kistack10/pulse.sp",
+        "sls_noise": "benches/model/sls10_noise.sp",
+        "fls_noise": "benches/model/fls10_noise.sp",
+        "fls_slew": "benches/model/fls10_slew.sp",
+    }, {
+        "sls_noise": SLS_NOISE_FIGURES,
+        "fls_noise": ("input_noise_uv_rise", "threshold_v"),
+    }),
 }
 
 # the load of the driver and pulse benches
@@ -72,14 +106,14 @@ def nchain_terms(folder):
     }
 
 
-def driver_terms(folder):
+def driver_terms(folder, pulser):
     """The driver's own terms from its first pulse: gates, stacks and the
     energy of one period, less the load's."""
     raw = read_raw(os.path.join(folder, "driver.raw"))
     vdd3 = rail(raw, "vdd3")
-    vhv = rail(raw, "vhv")
+    vhv = rail(raw, pulser.hv)
     low = 0.5 * vdd3
-    high = 0.5 * (vdd3 + vhv)
+    high = 0.5 * (rail(raw, pulser.gp_low) + vhv)
     out = 0.5 * vhv
 
     start = edge(raw, "in3", low, 1, 0.0, "driver")
@@ -101,7 +135,7 @@ def driver_terms(folder):
 
     # bias power before the first edge, then what one period takes beyond it and the load
     time = raw.time
-    power = -sum(np.real(raw.signal(name)) * np.real(raw.signal(f"i({name})")) for name in ("vhv", "vdd3"))
+    power = -sum(np.real(raw.signal(name)) * np.real(raw.signal(f"i({name})")) for name in pulser.rails)
     static = window_mean(time, power, start - 95e-9, start - 5e-9)
     period = next_start - start
     energy = window_mean(time, power, start, next_start) * period
@@ -113,25 +147,32 @@ def driver_terms(folder):
     return terms
 
 
-def sls_energy(folder):
-    """The SLS's own VDD3 draw: bias power and the charge of one pulse."""
-    raw = read_raw(os.path.join(folder, "sls.raw"))
-    time = raw.time
-    power = -np.real(raw.signal("vdd3")) * np.real(raw.signal("i(vdd3)"))
-    start, stop = 190e-9, 1500e-9
-    static = window_mean(time, power, 100e-9, start)
-    energy = window_mean(time, power, start, stop) * (stop - start)
-    return static * 1e3, (energy - static * (stop - start)) * 1e9
+def pcmd_slew(folder, threshold, pulser):
+    """PCMD's slew through 60 mV about the shifter's threshold on its first
+    rise, with GP checked to follow."""
+    raw = read_raw(os.path.join(folder, "fls_slew.raw"))
+    start = 140e-9
+    below = edge(raw, "pcmd", threshold - 0.03, 1, start, "fls slew")
+    above = edge(raw, "pcmd", threshold + 0.03, 1, start, "fls slew")
+    edge(raw, "gp", 0.5 * (rail(raw, pulser.gp_low) + rail(raw, pulser.hv)), -1, start, "fls slew")
+    if not above > below:
+        raise BenchError("fls slew: pcmd does not rise through the threshold")
+    return 0.06 / (above - below) * 1e-9
 
 
-def pulser_figures(folder):
+def pulser_figures(folder, pulser):
     raw = read_raw(os.path.join(folder, "pulse.raw"))
     pulses = pulse_measurements(raw.time, np.real(raw.signal("out")), np.real(raw.signal("trig")),
-                                np.real(raw.signal("vddl")), np.real(raw.signal("vhv")))
+                                np.real(raw.signal("vddl")), np.real(raw.signal(pulser.hv)))
     return pulses, average_power(raw) * model.PERIOD_NS * 1e-9 * 1e9
 
 
-def main():
+def main(arguments=()):
+    if len(arguments) > 1 or (arguments and arguments[0] not in PULSERS):
+        print(f"usage: python3 -m kistack.modelbench [{'|'.join(PULSERS)}]", file=sys.stderr)
+        return 2
+    pulser = PULSERS[arguments[0] if arguments else "vhv"]
+
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -142,16 +183,16 @@ def main():
 
     try:
         runs = {}
-        for name, deck in DECKS.items():
-            expected = NOISE_FIGURES.get(name, ())
+        for name, deck in pulser.decks.items():
+            expected = pulser.figures.get(name, ())
             runs[name] = run_deck(deck, os.path.join(folder, name), header, netlist, expected)
 
         values = sls_terms(os.path.join(folder, "sls"))
         values |= nchain_terms(os.path.join(folder, "nchain"))
-        values |= driver_terms(os.path.join(folder, "driver"))
-        sls_static, sls_switching = sls_energy(os.path.join(folder, "sls"))
-        values["static_mw"] += sls_static
-        values["switching_nj"] += sls_switching
+        values |= driver_terms(os.path.join(folder, "driver"), pulser)
+        sls_static, sls_switching = sls_energy(read_raw(os.path.join(folder, "sls", "sls.raw")))
+        values["static_mw"] += sls_static * 1e3
+        values["switching_nj"] += sls_switching * 1e9
         values["bench_load_pf"] = LOAD_PF
         values["bench_load_kohm"] = LOAD_KOHM
         sls, fls = runs["sls_noise"], runs["fls_noise"]
@@ -159,11 +200,14 @@ def main():
         values["sls_slew_rise_v_per_ns"] = sls["slew_v_per_ns_rise"]
         values["sls_slew_fall_v_per_ns"] = sls["slew_v_per_ns_fall"]
         values["fls_noise_uv"] = fls["input_noise_uv_rise"]
-        values["fls_slew_v_per_ns"] = fls["slew_v_per_ns_rise"]
+        if "fls_slew" in runs:
+            values["fls_slew_v_per_ns"] = pcmd_slew(os.path.join(folder, "fls_slew"), fls["threshold_v"], pulser)
+        else:
+            values["fls_slew_v_per_ns"] = fls["slew_v_per_ns_rise"]
 
         terms = model.Parameters.from_dict(values)
         prediction = model.predict(terms)
-        pulses, energy = pulser_figures(os.path.join(folder, "pulse"))
+        pulses, energy = pulser_figures(os.path.join(folder, "pulse"), pulser)
 
         errors = []
         for pulse in pulses:
@@ -186,4 +230,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

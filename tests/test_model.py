@@ -63,6 +63,14 @@ def test_energy_of_one_pulse():
     assert close(prediction.energy_nj, 0.6534 + 0.20964 + 0.8 + 0.1)
 
 
+def test_energy_of_one_pulse_to_vhv10():
+    prediction = model.predict(model.Parameters.from_dict(TERMS | {"vhv": 9.9}))
+
+    # 15 pF 9.9^2, 9.9^2 / 80 k over 385 ns, 1 mW over 800 ns, 0.1 nJ of gates
+    assert close(prediction.energy_nj, 1.47015 + 0.47167 + 0.8 + 0.1)
+    assert close(prediction.delay_rise_ns, 15.0)
+
+
 def test_jitter_from_noise_and_slew():
     prediction = model.predict(model.Parameters.from_dict(TERMS))
 
