@@ -197,7 +197,7 @@ The decks are not complete ngspice decks on their own: they take the rails ({vdd
 | `make pulse` | the pulse bench of the 6.6 V pulser at tt, drawing the driver and FLS first |
 | `make sim CONFIG=... BENCH=... CORNER=...` | one bench at one corner (by default the 6.6 V pulser's pulse bench at tt); `CONFIG=signoff/kistack10.toml` for the 10 V pulser |
 | `make layout` | draws the driver and the FLS into build/gds/ with Magic and writes the driver's netlist to sign off |
-| `make signoff` | `signoff run` on every configuration in signoff/ (the 6.6 V pulser, its drawn driver and FLS, the 10 V pulser), as CI does, each run's sources stamped for `make results` |
+| `make signoff` | `signoff run` on every configuration in signoff/ (the 6.6 V pulser, its drawn driver and FLS, the 10 V pulser, and the 10 V driver and FLS10 as blocks), as CI does, each run's sources stamped for `make results` |
 | `make schematic` | every bench of the 6.6 V pulser on its schematics |
 | `make results` | the results tables of this file and of the datasheet from the last `make signoff` and `make schematic`, and the datasheet's pin table from the drawn GDS (`$PYTHON_EXE doc/plots/pin_table.py`) |
 | `make crossed`, `make crossed_table` | each 6.6 V block bench at the crossed corners, outside the sign-off, and their table |
@@ -217,7 +217,7 @@ The plot generators need matplotlib (doc/plots/requirements.txt, `python3 -m pip
 | layout/ | the Magic scripts that draw the driver and the FLS from the kit's generators, and the GDS fix-up of the resistor marker layers |
 | kistack/ | raw-file reader, edge and dead-time measurement, device stress, node kicks, the bench post-processing, the merging of extracted fingers, the model and its bench, the deck runner, the noise arithmetic, the results tables and the time-of-flight budget |
 | tests/ | pytest tests of kistack, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/ | the configurations (the pulser, the drawn driver, the drawn FLS, the 10 V pulser), the copies of the locked limits, the pending list, and in crossed/ the configuration of the crossed corners |
+| signoff/ | the configurations (the pulser, the drawn driver, the drawn FLS, the 10 V pulser, the 10 V driver and FLS10), the copies of the locked limits, the pending list, and in crossed/ the configuration of the crossed corners |
 | doc/ | datasheet, delay and power budgets, time-of-flight budget, design review, kick budget, crossed corners, layout notes, design notes, plots and their generators |
 
 ## Licence
