@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS = $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/kistack_*.tcl))
 
-CROSSED = signoff/crossed/kistack_crossed.toml
+CROSSED_PULSERS = kistack kistack10
 CROSSED_CORNERS = ss_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
 BLOCK_BENCHES = sls nchain driver fls
 
@@ -55,17 +55,19 @@ build/gds/%.gds: layout/%.tcl layout/gds_fixup.py
 	$(PYTHON_EXE) layout/gds_fixup.py $@
 	if [ -f build/gds/$*_extracted.spice ]; then python3 -m kistack.parallel build/gds/$*_extracted.spice; fi
 
-# each block's bench at each crossed corner, outside the sign-off; a run
-# whose rows miss keeps its output and fails (make -k crossed runs them all)
-crossed: $(LAYOUTS) build/crossed.stamp $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench).$(corner).txt))
+# each block's bench at each crossed corner of each pulser
+# (signoff/crossed/PULSER_crossed.toml), outside the sign-off; a run whose
+# rows miss keeps its output and fails (make -k crossed runs them all)
+crossed: $(LAYOUTS) $(foreach pulser,$(CROSSED_PULSERS),build/crossed/$(pulser).stamp \
+    $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(pulser)/$(bench).$(corner).txt)))
 
-build/crossed.stamp: FORCE
-	@mkdir -p build
-	python3 -m kistack.results --stamp build/crossed
+build/crossed/%.stamp: FORCE
+	@mkdir -p build/crossed/$*
+	python3 -m kistack.results --stamp build/crossed/$*
 
 build/crossed/%.txt: FORCE
-	@mkdir -p build/crossed
-	signoff sim $(CROSSED) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	@mkdir -p build/crossed/$(*D)
+	signoff sim signoff/crossed/$(*D)_crossed.toml $(word 1,$(subst ., ,$(*F))) --corner $(word 2,$(subst ., ,$(*F))) \
 	    --out build/crossed/$* > $@ 2>&1 || { echo "$*: missed or failed, see $@" >&2; exit 1; }
 
 FORCE:
@@ -95,7 +97,10 @@ build/curves/%.txt: FORCE
 	    --out build/curves/$* > $@ 2>&1 || { echo "$*: missed or failed, see $@" >&2; exit 1; }
 
 crossed_table:
-	python3 -m kistack.results --crossed build/crossed $(CROSSED) doc/crossed_corners.rst
+	for pulser in $(CROSSED_PULSERS); do \
+	    python3 -m kistack.results --crossed build/crossed/$$pulser signoff/crossed/$${pulser}_crossed.toml \
+	        doc/crossed_corners.rst || exit 1; \
+	done
 
 # every bench on the schematics, for the side-by-side tables
 schematic: $(LAYOUTS)

@@ -535,7 +535,8 @@ def crossed(folder, config, path):
     text = ["", f"From `make crossed` on the sources of revision {revision(folder)}: "
             f"{', '.join(runs)}.", "",
             *corner_table(read_rows(config), Run("crossed", values, kinds), set(), corners), ""]
-    replace_block(path, "crossed", text, lambda line: f".. {line}",
+    name = os.path.splitext(os.path.basename(config))[0]
+    replace_block(path, name, text, lambda line: f".. {line}",
                   generator="kistack/results.py, make crossed_table")
     print(f"kistack.results: {path} written")
     return 0
