@@ -13,6 +13,7 @@ CROSSED_CORNERS = ss_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
 BLOCK_BENCHES = sls nchain driver fls
 
 DRAWN = kistack_driver kistack_fls
+LAYOUT_PAGES = kistack_driver:doc/layout_driver.rst kistack_fls:doc/layout_fls.rst
 RESULTS = README.md doc/datasheet.rst
 
 .PHONY: setup test sim pulse signoff schematic results tof kicks ratings lock layout crossed curves clean
@@ -116,6 +117,8 @@ schematic: $(LAYOUTS)
 results:
 	python3 -m kistack.results --schematic build/signoff/kistack.schematic build/signoff/kistack signoff/kistack.toml $(RESULTS)
 	for cell in $(DRAWN); do python3 -m kistack.results build/signoff/$$cell signoff/$$cell.toml $(RESULTS) || exit 1; done
+	for pair in $(LAYOUT_PAGES); do cell=$${pair%%:*}; \
+	    python3 -m kistack.results --layout build/signoff/$$cell signoff/$$cell.toml $${pair#*:} || exit 1; done
 	python3 -m kistack.results build/signoff/kistack10 signoff/kistack10.toml $(RESULTS)
 	$(PYTHON_EXE) doc/plots/pin_table.py
 

@@ -3,6 +3,7 @@ spec/values.csv that signoff leaves after a run.
 
 usage: python3 -m kistack.results [--schematic FOLDER] FOLDER CONFIG FILE...
        python3 -m kistack.results --stamp FOLDER...
+       python3 -m kistack.results --layout FOLDER CONFIG PAGE
 
 FOLDER is a signoff output folder (build/signoff/NAME) of `signoff run
 CONFIG`, and the optional schematic folder one of `signoff sim CONFIG
@@ -10,7 +11,8 @@ BENCH... --schematic`. Each FILE holds a block between the lines
 "results: begin NAME" and "results: end NAME", NAME being the
 configuration's, which is replaced. A .rst FILE also gets the block
 NAME_characteristics when the configuration judges any of the datasheet's
-characteristics.
+characteristics. `--layout` writes a drawn block's own run (DRC, LVS,
+extraction and its rows) into its layout page, as the block NAME_checks.
 
 signoff's report.json hashes only the decks and cells that it ran, and names
 no revision, so `--stamp FOLDER` records beside each output folder, before
@@ -542,10 +544,43 @@ def crossed(folder, config, path):
     return 0
 
 
+LAYOUT_CHECKS = (("drc", "DRC, the kit's KLayout deck"), ("lvs", "LVS, Magic and netgen"),
+                 ("pex", "extraction, capacitance only"))
+
+
+def layout_block(folder, config):
+    """The drawn block's own sign-off run as the layout page gives it: DRC,
+    LVS, extraction, its figures and each row, from the run's report."""
+    report = check_inputs(folder)
+    checks = report.get("checks", {})
+    body = []
+    for check, label in LAYOUT_CHECKS:
+        items = checks.get(check, {}).get("items", [])
+        if not items:
+            raise ResultsError(f"{folder}: the run has no {check} result")
+        body += [[f"{label} ({check})", f"{item['status']}: {item['text']}"] for item in items]
+    for figure, value in sorted(report.get("figures", {}).items()):
+        if figure.endswith((".area_um2", ".wiring_fF")):
+            body.append([f"``{figure}``", f"{value:.1f}"])
+    for item in checks.get("spec", {}).get("items", []):
+        if item["name"] != "corners":
+            body.append([f"row {item['name']}", f"{item['status']}: {item['text']}"])
+    return ["", f"From `signoff run {config}` on the sources of revision {revision(folder)} "
+            f"(verdict {report['verdict']}).", "", *list_table(["Check", "Result"], body), ""]
+
+
 def main(arguments):
     if arguments[:1] == ["--stamp"]:
         for folder in arguments[1:]:
             stamp(folder)
+        return 0
+    if arguments[:1] == ["--layout"]:
+        if len(arguments) != 4:
+            raise ResultsError("usage: python3 -m kistack.results --layout FOLDER CONFIG PAGE")
+        folder, config, page = arguments[1:]
+        name = os.path.splitext(os.path.basename(config))[0]
+        replace_block(page, f"{name}_checks", layout_block(folder, config), lambda line: f".. {line}")
+        print(f"kistack.results: {page} written")
         return 0
     if arguments[:1] == ["--crossed"]:
         if len(arguments) != 4:

@@ -353,3 +353,46 @@ def test_power_block_refuses_a_missing_line(tmp_path):
         write_bench_log(tmp_path, bench, "tt", log, text.replace("gp_drive_mw = 0.034\n", ""))
     with pytest.raises(ResultsError, match="driver bench has no gp_drive_mw at tt"):
         power_block(str(tmp_path), "a run")
+
+
+def write_block_run(folder, report):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps(report))
+
+
+BLOCK_REPORT = {
+    "verdict": "PASS", "inputs": {},
+    "figures": {"cell_a.area_um2": 1234.56, "cell_a.wiring_fF": 98.7},
+    "checks": {
+        "drc": {"status": "pass", "items": [{"name": "cell_a", "status": "pass", "text": "no violation"}]},
+        "lvs": {"status": "pass", "items": [{"name": "cell_a", "status": "pass", "text": "9 devices and 3 ports match"}]},
+        "pex": {"status": "pass", "items": [{"name": "cell_a", "status": "pass", "text": "99 fF of wiring"}]},
+        "spec": {"status": "pass", "items": [{"name": "stress", "status": "pass", "text": "3.5 V (at most 3.6)"},
+                                             {"name": "corners", "status": "pass", "text": "tt"}]},
+    },
+}
+
+
+def test_layout_block_gives_the_block_run(tmp_path, monkeypatch):
+    from kistack import results
+    from kistack.results import layout_block
+    monkeypatch.setattr(results, "check_sources", lambda folder: None)
+    monkeypatch.setattr(results, "revision", lambda folder: "abc1234")
+    write_block_run(tmp_path / "run", BLOCK_REPORT)
+    text = "\n".join(layout_block(str(tmp_path / "run"), "signoff/cell_a.toml"))
+    assert "revision abc1234 (verdict PASS)" in text
+    for expected in ("- pass: 9 devices and 3 ports match", "- ``cell_a.area_um2``", "- 1234.6",
+                     "- row stress", "- pass: 3.5 V (at most 3.6)"):
+        assert expected in text
+    assert "row corners" not in text
+
+
+def test_layout_block_refuses_a_run_without_drc(tmp_path, monkeypatch):
+    from kistack import results
+    from kistack.results import layout_block
+    monkeypatch.setattr(results, "check_sources", lambda folder: None)
+    report = json.loads(json.dumps(BLOCK_REPORT))
+    del report["checks"]["drc"]
+    write_block_run(tmp_path / "run", report)
+    with pytest.raises(ResultsError, match="no drc result"):
+        layout_block(str(tmp_path / "run"), "signoff/cell_a.toml")

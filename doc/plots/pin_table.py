@@ -1,4 +1,5 @@
-"""Writes the pin and outline tables of the drawn blocks into doc/datasheet.rst.
+"""Writes the pin and outline tables of the drawn blocks into doc/datasheet.rst,
+and each block's outline into its layout page.
 
 usage: $PYTHON_EXE doc/plots/pin_table.py
 (after make layout and signoff run on each drawn block's configuration)
@@ -16,7 +17,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, ROOT)
 from kistack.results import ResultsError, list_table, replace_block, revision
 
-BLOCKS = ("kistack_driver", "kistack_fls")
+BLOCKS = {"kistack_driver": "layout_driver.rst", "kistack_fls": "layout_fls.rst"}
 SHEET = os.path.join(ROOT, "doc", "datasheet.rst")
 RUN = os.path.join(ROOT, "build", "signoff", "kistack_driver")
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -97,13 +98,24 @@ def main():
                          f"{box.width():.2f}", f"{box.height():.2f}", f"{box.width() * box.height():.1f}"])
         pins += [[cell, name, layer, f"{x:.2f}", f"{y:.2f}"] for name, layer, x, y in labels]
 
-    text = ["", f"Measured from build/gds/kistack_driver.gds and build/gds/kistack_fls.gds as judged by "
-            f"`signoff run signoff/kistack_driver.toml` and `signoff run signoff/kistack_fls.toml`, "
-            f"on the sources of revision {revision(RUN)}. Coordinates are in um in each cell's own frame.", "",
+    gds = " and ".join(f"build/gds/{cell}.gds" for cell in BLOCKS)
+    runs = " and ".join(f"`signoff run signoff/{cell}.toml`" for cell in BLOCKS)
+    text = ["", f"Measured from {gds} as judged by {runs}, on the sources of revision {revision(RUN)}. "
+            "Coordinates are in um in each cell's own frame.", "",
             *list_table(["Block", "Lower left", "Upper right", "Width (um)", "Height (um)", "Area (um2)"], outlines),
             "", *list_table(["Block", "Pin", "Layer", "x (um)", "y (um)"], pins), ""]
     replace_block(SHEET, "pins", text, lambda line: f".. {line}", generator="doc/plots/pin_table.py, make results")
     print(f"pin_table: {SHEET} written")
+
+    for (cell, page), outline in zip(BLOCKS.items(), outlines):
+        path = os.path.join(ROOT, "doc", page)
+        width, height, area = outline[3:]
+        text = ["", f"From build/gds/{cell}.gds as judged by `signoff run signoff/{cell}.toml` on the sources "
+                f"of revision {revision(os.path.join(ROOT, 'build', 'signoff', cell))}: the block measures "
+                f"{width} um by {height} um, {area} um2.", ""]
+        replace_block(path, f"{cell}_outline", text, lambda line: f".. {line}",
+                      generator="doc/plots/pin_table.py, make results")
+        print(f"pin_table: {path} written")
 
 
 if __name__ == "__main__":
