@@ -22,12 +22,14 @@ xmp_hx1 x1 gn vdd3 vdd3 sg13_hv_pmos w=20u l=0.5u ng=4 $ holds x1 at vdd3 while 
 * pmos stack
 * mp2, mp3 and mp4 each sit in their own well on their source
 xmp1 y1 gp vhv10 vhv10 sg13_hv_pmos w=105u l=0.5u ng=42 $ 4/3 of the 6.6 v mp1
-xmp2 y2 vhv y1 y1 sg13_hv_pmos w=900u l=0.5u ng=180 $ twice mp3; y2 leads y1 down on the fall, and the width keeps that under 0.3 v
+xmp2 y2 vhv y1 y1 sg13_hv_pmos w=900u l=0.5u ng=180 $ twice mp3; y2 leads y1 down on the fall, and the width with xmn_hy1's size keeps that under 0.1 v
 xmp3 y3 g3p y2 y2 sg13_hv_pmos w=450u l=0.5u ng=90 $ 4/3 of the 6.6 v mp3
 xmp4 out g4p y3 y3 sg13_hv_pmos w=450u l=0.5u ng=90 $ as mp3
 
 * pmos middle nodes
-xmn_hy1 y1 gp vhv vss sg13_hv_nmos w=32u l=0.6u ng=4 $ holds y1 at vhv while mp1 is off, so mp2 rests at zero vsg; source 6.6 v above the substrate
+* xmn_hy1 is held to 24 um. A stronger helper pulls y1 down faster than mp2 can carry y2
+* back when a short trigger pulse ends a rise early, and y2 then runs over mp2's well on y1.
+xmn_hy1 y1 gp vhv vss sg13_hv_nmos w=24u l=0.6u ng=3 $ holds y1 at vhv while mp1 is off, so mp2 rests at zero vsg; source 6.6 v above the substrate
 xcy1a y1 vhv10 cap_cmim w=30u l=30u $ 2.7 pF with b, slows y1's first jump so that mp2 charges y2 behind it
 xcy1b y1 vhv10 cap_cmim w=30u l=30u
 xcy12 y1 y2 cap_cmim w=30u l=30u $ 1.35 pF, y2 follows y1's first jump
@@ -62,8 +64,11 @@ xrn20 rn3i vdd3 vss rhigh w=0.5u l=16.6u
 xcn1 out g4n cap_cmim w=30u l=30u $ 1.35 pF, mn4's gate adds to it
 xcn2a g4n g3n cap_cmim w=25u l=25u $ 1.9 pF with b
 xcn2b g4n g3n cap_cmim w=25u l=25u
-xcn3a g3n vdd3 cap_cmim w=30u l=30u $ 2.7 pF with b, so g3n reaches vdd3 on the fall only once g4p is low enough for xmp_cn3
-xcn3b g3n vdd3 cap_cmim w=30u l=30u
+* xcn3 returns to vhv, not vdd3. In the rail ramp vhv rises twice as fast as vdd3, so g3n
+* leads vdd3 and xmp_cn3's source on vdd3 stays under its well on g3n.
+xcn3a g3n vhv cap_cmim w=30u l=30u $ 4 pF with b and c, so g3n reaches vdd3 on the fall only once g4p is low enough for xmp_cn3, also after a short pulse
+xcn3b g3n vhv cap_cmim w=30u l=30u
+xcn3c g3n vhv cap_cmim w=30u l=30u
 
 * nmos tap clamps
 xmp_cn4 g4n out g3n g4n sg13_hv_pmos w=192u l=0.5u ng=24 $ g4n onto g3n while out is low; wide, g4n dips least under vdd3 at the end of the fall
@@ -96,7 +101,7 @@ xcp3c g3p vhv cap_cmim w=30u l=30u
 xmn_cp4 g4p out g3p vss sg13_hv_nmos w=96u l=0.6u ng=12 $ g4p onto g3p while out is high, against xcp1 at the top of the rise
 xmn_cp3 g3p y2 vhv vss sg13_hv_nmos w=48u l=0.6u ng=6 $ g3p onto vhv while out is high; y2 sits a pmos threshold over g3p while out is low, and through the rise this caps mp3's vsg
 xmp_cp3 g3p g4p vdd3 g3p sg13_hv_pmos w=24u l=0.5u ng=4 $ g3p onto vdd3 while out is low
-xmn_dp4 g4p g4p out vss sg13_hv_nmos w=8u l=0.6u ng=1 $ keeps g4p within a threshold of out at the end of the fall
+xmn_dp4 g4p g4p out vss sg13_hv_nmos w=32u l=0.6u ng=4 $ keeps g4p within a threshold of out at the end of the fall; 32 um also brings g3p down behind out after a short pulse, for xmn_cp4
 
 * input inverter
 xmn_inb inb in vss vss sg13_hv_nmos w=1u l=0.6u
