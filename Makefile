@@ -6,14 +6,15 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS = $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/kistack_*.tcl))
+LAYOUTS = $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/kistack_*.tcl layout/kistack10_*.tcl))
 
 CROSSED_PULSERS = kistack kistack10
 CROSSED_CORNERS = ss_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
 BLOCK_BENCHES = sls nchain driver fls
 
-DRAWN = kistack_driver kistack_fls
-LAYOUT_PAGES = kistack_driver:doc/layout_driver.rst kistack_fls:doc/layout_fls.rst
+DRAWN = kistack_driver kistack_fls kistack10_fls
+LAYOUT_PAGES = kistack_driver:doc/layout_driver.rst kistack_fls:doc/layout_fls.rst \
+    kistack10_fls:doc/layout_fls10.rst
 RESULTS = README.md doc/datasheet.rst
 
 .PHONY: setup test sim pulse signoff schematic results tof kicks ratings lock layout crossed curves clean

@@ -638,7 +638,7 @@ The pulser adds 0.328 / 0.107 ps rms of jitter per shot on the rising and fallin
 Layout
 ------
 
-kistack_driver and kistack_fls are drawn by Magic scripts from the kit's device generators (``make layout``). Each is signed off on its own with the kit's KLayout DRC deck, LVS, capacitance extraction and its device-voltage row on the extracted netlist. The floorplans, wells, matched pairs and rail drops are given in `Layout of the output driver <layout_driver.rst>`_ and `Floating shifter layout <layout_fls.rst>`_. The static shifter, the chain and the trigger inverters are not drawn yet, so the macro has no outline of its own.
+kistack_driver and kistack_fls are drawn by Magic scripts from the kit's device generators (``make layout``). Each is signed off on its own with the kit's KLayout DRC deck, LVS, capacitance extraction and its device-voltage row on the extracted netlist. The floorplans, wells, matched pairs and rail drops are given in `Layout of the output driver <layout_driver.rst>`_ and `Floating shifter layout <layout_fls.rst>`_. The floating shifter of the 10 V pulser, kistack10_fls, is drawn in the same way (`Floating shifter layout of the 10 V pulser <layout_fls10.rst>`_), and its driver is not drawn yet. The static shifter, the chain and the trigger inverters are not drawn yet, so the macro has no outline of its own.
 
 The outlines and pin labels below are those of the top cell of each drawn block. Only the labels of the subcircuit ports are listed. The rails and OUT of the driver are on TopMetal2 at its left edge.
 
@@ -1759,7 +1759,7 @@ From `signoff run signoff/kistack.toml` on the sources of revision 8f49f95 (verd
 The 10 V pulser
 ---------------
 
-kistack10 is the same pulser with four devices in each stack, for a 10 V rail. It keeps the trigger inverters and the static shifter kistack_sls, and has a driver, a floating shifter and a chain of its own (kistack10_driver, kistack10_fls and kistack10_nchain), wired by the top cell kistack10_pulser. VHV10 is held at three times VDD3 and VHV at twice it, because the gate of each stack device rests on a rail one VDD3 from its neighbour. It is simulated from its schematics with estimated wire loads. None of its blocks is drawn yet.
+kistack10 is the same pulser with four devices in each stack, for a 10 V rail. It keeps the trigger inverters and the static shifter kistack_sls, and has a driver, a floating shifter and a chain of its own (kistack10_driver, kistack10_fls and kistack10_nchain), wired by the top cell kistack10_pulser. VHV10 is held at three times VDD3 and VHV at twice it, because the gate of each stack device rests on a rail one VDD3 from its neighbour. It is simulated from its schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -2469,3 +2469,9 @@ Power is the binding row of the 10 V pulser. The table below gives each line of 
 .. results: begin kistack10_power
 
 .. results: end kistack10_power
+
+FLS10 is drawn (`Floating shifter layout of the 10 V pulser <layout_fls10.rst>`_) and signed off as a block on its own configuration, whose row is given below. The pulser's tables above still simulate it from its schematic.
+
+.. results: begin kistack10_fls
+
+.. results: end kistack10_fls

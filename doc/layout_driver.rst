@@ -6,7 +6,7 @@ kistack_driver is drawn by one Magic script, ``layout/kistack_driver.tcl``, whic
 .. image:: plots/driver_layout.png
    :width: 420
 
-The plot is drawn from the GDS by ``$PYTHON_EXE doc/plots/plot_layout.py``, which draws both blocks.
+The plot is drawn from the GDS by ``$PYTHON_EXE doc/plots/plot_layout.py``, which draws every drawn block.
 
 Floorplan
 ---------

@@ -5,7 +5,7 @@ The floating shifter (kistack_fls) is drawn by ``layout/kistack_fls.tcl``, one M
 
 .. image:: plots/fls_layout.png
 
-The plot is drawn from the built GDS through KLayout by ``$PYTHON_EXE doc/plots/plot_layout.py``, which draws both blocks.
+The plot is drawn from the built GDS through KLayout by ``$PYTHON_EXE doc/plots/plot_layout.py``, which draws every drawn block.
 
 Floorplan
 ---------
