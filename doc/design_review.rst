@@ -220,8 +220,8 @@ The drawn and extracted 6.6 V pulser, its model and its datasheet were reviewed 
    * - D4
      - A layout page quoted a figure that the sign-off run did not give.
      - minor
-     - Rides with the drawing of the 10 V blocks.
-     - Next work.
+     - Each layout page takes its checks, its rows and its outline from the block's own sign-off run and its GDS, written by ``make results`` (kistack.results --layout and doc/plots/pin_table.py), in place of figures written by hand.
+     - The generated blocks of the three layout pages; tests in tests/test_results.py. The 10 V driver's page comes with its drawing.
    * - D5
      - At ss_cold with the high rails the drawn FLS's last buffer NMOS reaches 3.602 V.
      - minor
@@ -252,3 +252,59 @@ The drawn and extracted 6.6 V pulser, its model and its datasheet were reviewed 
      - minor
      - The parked bench prints every rail's current, and the datasheet gives them for both pulsers.
      - Parked bench, every corner and at 125 C.
+
+Review of the 10 V schematic
+----------------------------
+
+The 10 V pulser on its schematics was reviewed on its netlists, its waveforms at tt and ff_cold, a clean-clone CI run and the pending list. Each row gives the fix as built and the run that covers it. Figures are from single benches at single corners (``signoff sim signoff/kistack10.toml BENCH --corner CORNER``) on the revision that the notes name, and the generated tables of README.md and the datasheet give every row at every corner from the last CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, as built
+     - Covered by
+   * - W1
+     - G3N's clamp xmp_cn3 forward-biases its source into its well on G3N in the ramp (0.580 V at ss_cold) and after a short pulse (0.373 V at tt), and other PMOS with their wells on a moving node may do the same.
+     - serious
+     - Every PMOS whose source and drain change order was found in the ramp, short-pulse, pulse, driver and parked benches (note on the PMOS whose source and drain change order). G3N's capacitors return to VHV, which leads VDD3 in the ramp, and grow to 4 pF; the Y1 hold is held to 24 um, so Y2 no longer runs over MP2's well. Well selectors were tried on xmp_cn3 and MP2 and not kept. xmp_cn4 keeps a crossover of 0.267 V in the ramp at ss_cold, under the row.
+     - Rows junction_ramp (at most 0.267 V, ss_cold) and shortpulse_junction (at most 0.257 V, tt), met at every corner. The fix assumes that VHV rises with or ahead of VDD3; other rail orders ride with W5.
+   * - W2
+     - FLS10's kick gates come back above VHV10 after a kick, and the kick PMOS reach 3.671 V (fls_stress, ff_cold) and 3.819 V (shortpulse_hv_stress, ff_hot).
+     - serious
+     - Four bounds on the kick gates were tried and none kept (note on the FLS10 kick gates above VHV10). The attempts showed that at ff_cold the worst device is the latch PMOS after a short pulse that leaves the latch part way, which no kick-gate bound reaches, and that a bound must act on the return edge of its own kick and be released before the next.
+     - Rows fls_stress and shortpulse_hv_stress, pending with their figures; the locked row fls10_hv_stress of the drawn FLS10 misses at the same corners (3.705 V at ff_hot).
+   * - W3
+     - G4P's clamp xmn_cp4 sees 3.627 V gate to source at ss_cold after a short pulse.
+     - serious
+     - The G4P follower xmn_dp4 grows from 8 to 32 um, so G4P and G3P follow OUT down after a short pulse (note on G4P and G3P behind OUT after a short pulse).
+     - Row shortpulse_hv_stress at ss_cold, 3.424 V. At ff the driver's G3P clamp xmn_cp3 reaches 3.639 V (ff_hot) under FLS10's kick PMOS, pending.
+   * - W4
+     - The drawn 6.6 V pulser fails its short-pulse rows.
+     - serious
+     - Rides with the redrawing of the 6.6 V core.
+     - Next work.
+   * - W5
+     - No rail order other than the joint ramp has been run.
+     - minor
+     - Rides with the redrawing of the 6.6 V core.
+     - Next work.
+   * - W6
+     - CI nears 30 minutes, and drawn blocks simulate more slowly.
+     - minor
+     - Every bench caps its transient step at 0.5 ns (0.25 ns in the SLS and chain benches) in place of the print step, which took a third to a half of the CPU time and moved no figure by more than 0.03 ns or 6 mV in paired runs at one corner. No row, corner or sample was dropped.
+     - The clean-clone CI run of the closing note, with its time and CPU time.
+   * - W7
+     - The datasheet's 10 V rows cited a budget outside the project's documents.
+     - minor
+     - Both pulsers' delay and power budgets are given in `Delay and power budgets <budgets.rst>`_, and the block rows cite it.
+     - Reading the datasheet and the configurations.
+   * - W8
+     - The 10 V power was not given line by line.
+     - minor
+     - The driver bench measures the dividers' power against rhigh units biased at the corner and estimates each group of capacitors, the SLS bench gives its power at 1.25 MHz, and ``make results`` writes every line at tt into the datasheet, each with its bench.
+     - The datasheet's power table of the 10 V pulser, from the sign-off run.
+
