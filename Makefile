@@ -49,7 +49,7 @@ signoff: $(LAYOUTS)
 # fingers merged, which cut the driver bench's time by four to five
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.tcl layout/gds_fixup.py
+build/gds/%.gds: layout/%.tcl layout/channel.tcl layout/gds_fixup.py
 	@mkdir -p build/gds
 	rm -f $@ build/gds/$*_extracted.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1

@@ -1,7 +1,7 @@
 Floating shifter layout
 =======================
 
-The floating shifter (kistack_fls) is drawn by ``layout/kistack_fls.tcl``, one Magic script that places the kit's device generators (``magic::gencell``) and paints the wiring between them. ``make layout`` runs it in batch into ``build/gds/kistack_fls.gds`` and then adds the resistor marker layers with ``layout/gds_fixup.py``. The GDS is built, never committed.
+The floating shifter (kistack_fls) is drawn by ``layout/kistack_fls.tcl``, a Magic script that places the kit's device generators (``magic::gencell``) and paints the wiring between them, with the shapes, vias, tracks and tie rings of ``layout/channel.tcl``, which the 10 V shifter's script shares. ``make layout`` runs it in batch into ``build/gds/kistack_fls.gds`` and then adds the resistor marker layers with ``layout/gds_fixup.py``. The GDS is built, never committed.
 
 .. image:: plots/fls_layout.png
 

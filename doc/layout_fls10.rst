@@ -1,7 +1,7 @@
 Floating shifter layout of the 10 V pulser
 ==========================================
 
-The floating shifter of the 10 V pulser (kistack10_fls) is drawn by ``layout/kistack10_fls.tcl``, one Magic script that places the kit's device generators (``magic::gencell``) and paints the wiring between them, in the manner of the 6.6 V shifter (Floating shifter layout). ``make layout`` runs it in batch into ``build/gds/kistack10_fls.gds`` and then marks the rhigh segments with ``layout/gds_fixup.py``. The GDS is built, never committed.
+The floating shifter of the 10 V pulser (kistack10_fls) is drawn by ``layout/kistack10_fls.tcl``, a Magic script that places the kit's device generators (``magic::gencell``) and paints the wiring between them, in the manner of the 6.6 V shifter (Floating shifter layout) and with the same shapes, vias, tracks and tie rings (``layout/channel.tcl``). ``make layout`` runs it in batch into ``build/gds/kistack10_fls.gds`` and then marks the rhigh segments with ``layout/gds_fixup.py``. The GDS is built, never committed.
 
 .. image:: plots/fls10_layout.png
 
