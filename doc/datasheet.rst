@@ -638,7 +638,7 @@ The pulser adds 0.328 / 0.107 ps rms of jitter per shot on the rising and fallin
 Layout
 ------
 
-kistack_driver and kistack_fls are drawn by Magic scripts from the kit's device generators (``make layout``). Each is signed off on its own with the kit's KLayout DRC deck, LVS, capacitance extraction and its device-voltage row on the extracted netlist. The floorplans, wells, matched pairs and rail drops are given in `Layout of the output driver <layout_driver.rst>`_ and `Floating shifter layout <layout_fls.rst>`_. The floating shifter of the 10 V pulser, kistack10_fls, is drawn in the same way (`Floating shifter layout of the 10 V pulser <layout_fls10.rst>`_), and its driver is not drawn yet. The static shifter, the chain and the trigger inverters are not drawn yet, so the macro has no outline of its own.
+kistack_driver and kistack_fls are drawn by Magic scripts from the kit's device generators (``make layout``). Each is signed off on its own with the kit's KLayout DRC deck, LVS, capacitance extraction and its device-voltage row on the extracted netlist. The floorplans, wells, matched pairs and rail drops are given in `Layout of the output driver <layout_driver.rst>`_ and `Floating shifter layout <layout_fls.rst>`_. The 10 V pulser's driver and floating shifter, kistack10_driver and kistack10_fls, are drawn in the same way (`Layout of the 10 V output driver <layout_driver10.rst>`_, `Floating shifter layout of the 10 V pulser <layout_fls10.rst>`_). The static shifter, the chain and the trigger inverters are not drawn yet, so the macro has no outline of its own.
 
 The outlines and pin labels below are those of the top cell of each drawn block. Only the labels of the subcircuit ports are listed. The rails and OUT of the driver are on TopMetal2 at its left edge.
 
@@ -2470,7 +2470,11 @@ Power is the binding row of the 10 V pulser. The table below gives each line of 
 
 .. results: end kistack10_power
 
-FLS10 is drawn (`Floating shifter layout of the 10 V pulser <layout_fls10.rst>`_) and signed off as a block on its own configuration, whose row is given below. The pulser's tables above still simulate it from its schematic.
+The 10 V driver and FLS10 are drawn (`Layout of the 10 V output driver <layout_driver10.rst>`_, `Floating shifter layout of the 10 V pulser <layout_fls10.rst>`_) and signed off as blocks on their own configurations, whose rows are given below. The pulser's tables above still simulate both from their schematics.
+
+.. results: begin kistack10_driver
+
+.. results: end kistack10_driver
 
 .. results: begin kistack10_fls
 

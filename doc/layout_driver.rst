@@ -1,7 +1,7 @@
 Layout of the output driver
 ===========================
 
-kistack_driver is drawn by one Magic script, ``layout/kistack_driver.tcl``, which places the kit's device generators and wires them with straight metal. ``make layout`` runs it and then the GDS fix-up of the rhigh markers, and writes ``build/gds/kistack_driver.gds`` with the netlist that is signed off, ``build/gds/kistack_driver_extracted.spice``. Nothing that the script builds is committed.
+kistack_driver is drawn by a Magic script, ``layout/kistack_driver.tcl``, which places the kit's device generators and wires them with straight metal, with the channel routing of ``layout/rows.tcl``, which the 10 V driver's script shares. ``make layout`` runs it and then the GDS fix-up of the rhigh markers, and writes ``build/gds/kistack_driver.gds`` with the netlist that is signed off, ``build/gds/kistack_driver_extracted.spice``. Nothing that the script builds is committed.
 
 .. image:: plots/driver_layout.png
    :width: 420

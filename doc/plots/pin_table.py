@@ -18,7 +18,7 @@ sys.path.insert(0, ROOT)
 from kistack.results import ResultsError, list_table, replace_block, revision
 
 BLOCKS = {"kistack_driver": "layout_driver.rst", "kistack_fls": "layout_fls.rst",
-          "kistack10_fls": "layout_fls10.rst"}
+          "kistack10_driver": "layout_driver10.rst", "kistack10_fls": "layout_fls10.rst"}
 SHEET = os.path.join(ROOT, "doc", "datasheet.rst")
 RUN = os.path.join(ROOT, "build", "signoff", "kistack_driver")
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),

@@ -1,8 +1,7 @@
 """Draw each drawn block's GDS as a small PNG with the kit's layer colours.
 
 usage: $PYTHON_EXE doc/plots/plot_layout.py
-(build/gds/kistack_driver.gds, kistack_fls.gds and kistack10_fls.gds into
-doc/plots/driver_layout.png, fls_layout.png and fls10_layout.png, after make layout)
+(each drawn block's build/gds/CELL.gds into its PNG in doc/plots, after make layout)
 """
 import os
 import sys
@@ -14,7 +13,7 @@ LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                       "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 WIDTH = 900
 BLOCKS = {"kistack_driver": "driver_layout.png", "kistack_fls": "fls_layout.png",
-          "kistack10_fls": "fls10_layout.png"}
+          "kistack10_driver": "driver10_layout.png", "kistack10_fls": "fls10_layout.png"}
 
 
 def main(gds, png):

@@ -175,7 +175,11 @@ From `signoff run signoff/kistack10.toml` on the sources of revision 8f49f95 (ve
 
 <!-- results: end kistack10 -->
 
-FLS10 is drawn and signed off as a block in its own configuration (its layout page, [Floating shifter layout of the 10 V pulser](doc/layout_fls10.rst)). The 10 V pulser still simulates it from its schematic, because with the drawn FLS10 it misses rows that the schematic shifter meets (note on the drawn FLS10 in the 10 V pulser).
+The 10 V driver and FLS10 are drawn and signed off as blocks in their own configurations (their layout pages, [Layout of the 10 V output driver](doc/layout_driver10.rst) and [Floating shifter layout of the 10 V pulser](doc/layout_fls10.rst)). The 10 V pulser still simulates both from their schematics, because with the drawn FLS10 it misses rows that the schematic shifter meets (note on the drawn FLS10 in the 10 V pulser).
+
+<!-- results: begin kistack10_driver -->
+
+<!-- results: end kistack10_driver -->
 
 <!-- results: begin kistack10_fls -->
 
