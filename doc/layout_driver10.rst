@@ -120,10 +120,6 @@ OUT, VHV10 and VSS carry the CMUT's edge current. In the channels of the two sta
 
 Ports are labelled on metal of the top cell: the signals on their metal4 tracks, OUT and VSS on the topmetal2 strap of the NMOS stack's channel, VHV10 on that of the PMOS stack's channel, and VHV and VDD3 on their topmetal1 rails.
 
-.. results: begin kistack10_driver_outline
-
-.. results: end kistack10_driver_outline
-
 Checks
 ------
 
@@ -182,7 +178,3 @@ The drawn block adds 20 to 40 mV of stress at every corner. The rising path of t
      - 4.508 ns
 
 The extraction puts 26 fF of wiring on SM and 28 fF on MN1_OFF, about as much as the devices and the MIM loads on those nodes, and 104 fF on GN, which runs from MN1 to the detector along the spine at the right edge. Placing the detector devices and XCSM side by side and moving the SM and MN1_OFF tracks next to VSS took detector_ns at tt from 2.823 to 2.742 ns only.
-
-.. results: begin kistack10_driver_checks
-
-.. results: end kistack10_driver_checks

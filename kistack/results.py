@@ -417,11 +417,15 @@ POWER_LINES = (
 )
 
 
-def power_block(folder, source, corner="tt"):
+def power_block(folder, source, benches, corner="tt"):
     """Each line of the power budget as its bench measured it at one corner,
-    or [] when the run does not split the driver's power."""
+    or [] when the configuration has not every bench of the lines or its
+    driver bench does not split the driver's power."""
+    needed = {figure.split(".")[0] for _, figure, _ in POWER_LINES}
+    if not needed <= set(benches):
+        return []
     figures = {}
-    for bench in ("pulse", "driver", "sls"):
+    for bench in needed:
         for log in ("run.log", "post.log"):
             figures |= bench_figures(folder, bench, log)
     if "driver.divider_mw" not in figures:
@@ -626,7 +630,8 @@ def main(arguments):
         sheet += [f"Drawn area: {', '.join(drawn)}.", ""]
     characteristics = characteristics_block(config, commit, report, rows, runs, schematic, folder)
     parked = parked_block(folder, f"`signoff run {config}` on the sources of revision {commit}")
-    power = power_block(folder, f"`signoff run {config}` on the sources of revision {commit}")
+    benches = [bench["name"] for bench in read_toml(config).get("bench", [])]
+    power = power_block(folder, f"`signoff run {config}` on the sources of revision {commit}", benches)
 
     for path in files:
         if path.endswith(".md"):

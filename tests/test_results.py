@@ -339,7 +339,7 @@ def test_power_block_gives_every_line_at_tt(tmp_path):
     for bench, log, text in POWER_LOGS:
         write_bench_log(tmp_path, bench, "tt", log, text)
         write_bench_log(tmp_path, bench, "ff_hot", log, text.replace("= ", "= 9"))
-    text = "\n".join(power_block(str(tmp_path), "a run"))
+    text = "\n".join(power_block(str(tmp_path), "a run", ["pulse", "driver", "sls"]))
     cells = [line.strip() for line in text.splitlines() if line.strip().startswith(("* -", "-"))]
     assert cells[3:6] == ["* - Whole pulser, every rail", "- pulse", "- 2.85"]
     assert cells[-3:] == ["* - SLS and trigger inverters at 1.25 MHz, VDD3 and VDDL", "- sls", "- 0.0043"]
@@ -348,11 +348,18 @@ def test_power_block_gives_every_line_at_tt(tmp_path):
 
 def test_power_block_refuses_a_missing_line(tmp_path):
     from kistack.results import power_block
-    assert power_block(str(tmp_path), "a run") == []
+    assert power_block(str(tmp_path), "a run", ["pulse", "driver", "sls"]) == []
     for bench, log, text in POWER_LOGS:
         write_bench_log(tmp_path, bench, "tt", log, text.replace("gp_drive_mw = 0.034\n", ""))
     with pytest.raises(ResultsError, match="driver bench has no gp_drive_mw at tt"):
-        power_block(str(tmp_path), "a run")
+        power_block(str(tmp_path), "a run", ["pulse", "driver", "sls"])
+
+
+def test_power_block_is_for_the_pulser_alone(tmp_path):
+    from kistack.results import power_block
+    for bench, log, text in POWER_LOGS:
+        write_bench_log(tmp_path, bench, "tt", log, text)
+    assert power_block(str(tmp_path), "a block run", ["driver"]) == []
 
 
 def write_block_run(folder, report):
