@@ -12,9 +12,9 @@ CROSSED_PULSERS = kistack kistack10
 CROSSED_CORNERS = ss_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
 BLOCK_BENCHES = sls nchain driver fls
 
-DRAWN = kistack_driver kistack_fls kistack10_driver kistack10_fls
 LAYOUT_PAGES = kistack_driver:doc/layout_driver.rst kistack_fls:doc/layout_fls.rst \
     kistack10_driver:doc/layout_driver10.rst kistack10_fls:doc/layout_fls10.rst
+DRAWN = $(foreach pair,$(LAYOUT_PAGES),$(word 1,$(subst :, ,$(pair))))
 RESULTS = README.md doc/datasheet.rst
 
 .PHONY: setup test sim pulse signoff schematic results tof kicks ratings lock layout crossed curves clean

@@ -59,10 +59,17 @@ def average_power(raw):
     return window_mean(time, power, rises[0], min(stop, time[-1]))
 
 
-def report_stress(raw, folder, figures=STRESS_FIGURES, under="", label=""):
+def bench_devices(folder):
+    """Every kit device of the run's deck, with its terminals' nodes."""
+    return flatten(read_netlist(os.path.join(folder, "run.sp")))
+
+
+def report_stress(raw, folder, figures=STRESS_FIGURES, under="", label="", devices=None):
     """Print the worst of each figure over the devices whose names start with
-    under, each figure's name led by label."""
-    devices = flatten(read_netlist(os.path.join(folder, "run.sp")))
+    under, each figure's name led by label; devices are the deck's, read
+    from the run folder unless given."""
+    if devices is None:
+        devices = bench_devices(folder)
     chosen = [device for device in devices if device.name.startswith(under)]
     if not chosen:
         raise BenchError(f"no device under {under} in the netlist")
@@ -209,8 +216,9 @@ def driver(folder, hv):
         report(f"{gate}_max_v", float(values.max()))
 
     # the driver alone, then every device of the bench with the fls and chain
-    devices = report_stress(raw, folder, HV_FIGURES + ("junction_reverse_pct",), under=DUT)
-    report_stress(raw, folder, HV_FIGURES + ("junction_reverse_pct",), label="all_")
+    everything = bench_devices(folder)
+    devices = report_stress(raw, folder, HV_FIGURES + ("junction_reverse_pct",), under=DUT, devices=everything)
+    report_stress(raw, folder, HV_FIGURES + ("junction_reverse_pct",), label="all_", devices=everything)
 
     # every stack device, for the edge-start cases
     for device in devices:
@@ -221,19 +229,19 @@ def driver(folder, hv):
             print(f"{name[1:]}_peak_v at: {stress.pair} {stress.time * 1e9:.3f} ns")
 
     if "power_lines" in stack:
-        report_power_lines(raw, folder, devices, pulses[0], stack["power_lines"])
+        report_power_lines(raw, everything, devices, pulses[0], stack["power_lines"])
 
         # the x1 hold lifts out from vdd3 in the rising dead time, charge that mp1 need not bring
         vdd3_level = float(np.real(vdd3)[-1])
         report("precharge_mw", LOAD_FARAD * moves["out_dead_rise_v"] * vdd3_level / PERIOD * 1e3)
 
 
-def report_power_lines(raw, folder, devices, pulse, groups):
+def report_power_lines(raw, everything, devices, pulse, groups):
     """The driver's dividers and capacitors over the first period, the
-    capacitors grouped by the nodes that they touch."""
+    capacitors grouped by the nodes that they touch; the rhigh units that
+    give the dividers' resistance are among every device of the deck."""
     start = pulse["trigger_rise_ns"] * 1e-9 - 10e-9
     stop = start + PERIOD
-    everything = flatten(read_netlist(os.path.join(folder, "run.sp")))
     ohms = reference_ohms(raw, everything)
     report("divider_mw", divider_watts(raw, devices, ohms, start, stop) * 1e3)
     left = list(devices)

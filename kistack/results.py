@@ -101,6 +101,11 @@ def read_toml(path):
         raise ResultsError(f"{path}: {error}") from None
 
 
+def config_name(config):
+    """The configuration's name: its own key, else its file's stem."""
+    return read_toml(config).get("name", os.path.splitext(os.path.basename(config))[0])
+
+
 def read_rows(config):
     """Every [[spec]] row of a configuration and what it includes, in order."""
     settings = read_toml(config)
@@ -541,8 +546,7 @@ def crossed(folder, config, path):
     text = ["", f"From `make crossed` on the sources of revision {revision(folder)}: "
             f"{', '.join(runs)}.", "",
             *corner_table(read_rows(config), Run("crossed", values, kinds), set(), corners), ""]
-    name = os.path.splitext(os.path.basename(config))[0]
-    replace_block(path, name, text, lambda line: f".. {line}",
+    replace_block(path, config_name(config), text, lambda line: f".. {line}",
                   generator="kistack/results.py, make crossed_table")
     print(f"kistack.results: {path} written")
     return 0
@@ -582,8 +586,7 @@ def main(arguments):
         if len(arguments) != 4:
             raise ResultsError("usage: python3 -m kistack.results --layout FOLDER CONFIG PAGE")
         folder, config, page = arguments[1:]
-        name = os.path.splitext(os.path.basename(config))[0]
-        replace_block(page, f"{name}_checks", layout_block(folder, config), lambda line: f".. {line}")
+        replace_block(page, f"{config_name(config)}_checks", layout_block(folder, config), lambda line: f".. {line}")
         print(f"kistack.results: {page} written")
         return 0
     if arguments[:1] == ["--crossed"]:
@@ -599,7 +602,7 @@ def main(arguments):
         raise ResultsError("usage: python3 -m kistack.results [--schematic FOLDER] FOLDER CONFIG FILE...")
     folder, config, files = arguments[0], arguments[1], arguments[2:]
 
-    name = read_toml(config).get("name", os.path.splitext(os.path.basename(config))[0])
+    name = config_name(config)
     report = check_inputs(folder)
     rows = read_rows(config)
     pending = read_pending("signoff/pending", name)
@@ -629,9 +632,10 @@ def main(arguments):
     if drawn:
         sheet += [f"Drawn area: {', '.join(drawn)}.", ""]
     characteristics = characteristics_block(config, commit, report, rows, runs, schematic, folder)
-    parked = parked_block(folder, f"`signoff run {config}` on the sources of revision {commit}")
+    run = f"`signoff run {config}` on the sources of revision {commit}"
+    parked = parked_block(folder, run)
     benches = [bench["name"] for bench in read_toml(config).get("bench", [])]
-    power = power_block(folder, f"`signoff run {config}` on the sources of revision {commit}", benches)
+    power = power_block(folder, run, benches)
 
     for path in files:
         if path.endswith(".md"):
