@@ -296,7 +296,7 @@ The 10 V pulser on its schematics was reviewed on its netlists, its waveforms at
      - CI nears 30 minutes, and drawn blocks simulate more slowly.
      - minor
      - Every bench caps its transient step at 0.5 ns (0.25 ns in the SLS and chain benches) in place of the print step, which took a third to a half of the CPU time and moved no figure by more than 0.03 ns or 6 mV in paired runs at one corner. No row, corner or sample was dropped.
-     - ``bash .ci/run`` in a fresh clone of revision 061659a, with the 10 V driver and FLS10 drawn and the 10 V model bench: 12 min 39 s on 8 cores and 86.9 CPU-minutes, against 44 min 47 s and 342 CPU-minutes on revision 858eff6 before the change.
+     - ``bash .ci/run`` in a fresh clone of revision f32b094, with the 10 V driver and FLS10 drawn and the 10 V model bench: 14 min 21 s on 8 cores and 100.4 CPU-minutes, against 44 min 47 s and 342 CPU-minutes on revision 858eff6 before the change.
    * - W7
      - The datasheet's 10 V rows cited a budget outside the project's documents.
      - minor
