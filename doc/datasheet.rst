@@ -1,7 +1,7 @@
 Kistack pulser
 ==============
 
-Kistack is a unipolar 6.6 Vpp pulser macro for IHP SG13G2 that drives a CMUT element from a 1.2 V trigger. It is built from sg13_hv and sg13_lv transistors only. The output stage stacks three sg13_hv devices on each side, with the middle gates at VDD3 and the top gates biased from the output through compensated dividers, so that no device sees more than 3.6 V while OUT swings between VSS and VHV (twice VDD3). OUT is high while the trigger is high.
+Kistack is a unipolar 6.6 Vpp pulser macro for IHP SG13G2 that drives a CMUT element from a 1.2 V trigger. It is built from sg13_hv and sg13_lv transistors only. The output stage stacks three sg13_hv devices on each side, with the middle gates at VDD3 and the top gates biased from the output through compensated dividers, so that no device sees more than 3.6 V while OUT swings between VSS and VHV (twice VDD3), in normal pulsing at the five corners of the rows. The cases that put more on some devices, among them a crossing of those corners that the specification's ranges allow, are named under Operating conditions, Power-up and parked current and Rows at every corner. OUT is high while the trigger is high.
 
 .. image:: plots/blocks.png
 
@@ -42,7 +42,7 @@ Pins
      - supply
      - VHV
      - 6.27 to 6.93 V
-     - HV rail, held at twice VDD3
+     - HV rail, held at twice VDD3 and never above it
    * - vss
      - ground
      - VSS
@@ -113,9 +113,9 @@ Operating conditions
      - 
      - kOhm
 
-VHV must track VDD3 at twice its value, because the stacks share the rails between their devices through VDD3. The trigger swings between VSS and VDDL. Only the trigger width, rate, edges and load above have been simulated, so other pulse widths, rates and loads are not covered by the figures below.
+VHV must track VDD3 at twice its value, because the stacks share the rails between their devices through VDD3. VHV must not exceed twice VDD3. The rows are simulated with VHV exactly twice VDD3, and a higher VHV puts more than 3.6 V on the stack devices at the fast corners. The trigger swings between VSS and VDDL. Only the trigger width, rate, edges and load above have been simulated, so other pulse widths, rates and loads are not covered by the figures below.
 
-Every row is judged at the five corners below. The slow corners take the low rails and the fast corners the high rails, and the resistors and MIM capacitors follow the process (wcs or bcs).
+Every row is judged at the five corners below. The specification's ranges also allow crossings of these, and at slow devices with the high rails and -40 C the FLS's last buffer NMOS reaches 3.602 V, over the 3.6 V limit (`Crossed corners <crossed_corners.rst>`_, ``make crossed``). The slow corners take the low rails and the fast corners the high rails, and the resistors and MIM capacitors follow the process (wcs or bcs).
 
 .. list-table::
    :header-rows: 1
@@ -545,7 +545,7 @@ Min and max are over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and
 Power-up and parked current
 ---------------------------
 
-The macro powers up with the trigger low. In the ramp bench VDDL is already at its level, and VDD3 and VHV rise together from zero over 1 us (from 100 ns to 1.1 us), after which the run continues to 3.1 us. The device voltages and junction forward bias are held to the same limits through the ramp as while pulsing, and OUT must settle low, which is judged from the mean of OUT over the last 100 ns as a share of VHV (at most 6 %). The three rail-ramp rows and the output after the ramp are given in the table above. Other sequences, such as VDDL rising after VDD3, have not been simulated.
+The macro powers up with the trigger low. In the ramp bench VDDL is already at its level, and VDD3 and VHV rise together from zero over 1 us (from 100 ns to 1.1 us), after which the run continues to 3.1 us. The device voltages and junction forward bias are held to the same limits through the ramp as while pulsing, and OUT must settle low, which is judged from the mean of OUT over the last 100 ns as a share of VHV (at most 6 %). The three rail-ramp rows and the output after the ramp are given in the table above. Only this power-up is covered. A power-down of VDD3 and VHV forward-biases junctions beyond 0.3 V, and in the 10 V pulser leaves more than 3.6 V on an FLS10 cascode while the rails are off. A power-up soon after a power-down starts from that state, and a power-up as fast as 20 ns puts more than 3.6 V on an FLS cascode. Other sequences, such as VDDL rising after VDD3, have not been simulated.
 
 With the trigger held low, the output is parked low and VHV carries only static current. The parked bench holds this state for 4 us at each corner's process and rails at 125 C, and takes the mean VHV current over the second half of the run. This is a stretch row of 5 uA, and its figure is the parked current row of the table above. The same bench also runs at each corner's own temperature for the ratings rows, and gives the current of every rail in each run. VDD3 carries most of the parked draw, through the FLS level branch that is always on and the top-gate dividers' upper arms held by their clamps. No standby mode cuts it.
 
@@ -1851,7 +1851,7 @@ From `signoff run signoff/kistack.toml` on the sources of revision f32b094 (verd
 The 10 V pulser
 ---------------
 
-kistack10 is the same pulser with four devices in each stack, for a 10 V rail. It keeps the trigger inverters and the static shifter kistack_sls, and has a driver, a floating shifter and a chain of its own (kistack10_driver, kistack10_fls and kistack10_nchain), wired by the top cell kistack10_pulser. VHV10 is held at three times VDD3 and VHV at twice it, because the gate of each stack device rests on a rail one VDD3 from its neighbour. It is simulated from its schematics with estimated wire loads.
+kistack10 is the same pulser with four devices in each stack, for a 10 V rail. It keeps the trigger inverters and the static shifter kistack_sls, and has a driver, a floating shifter and a chain of its own (kistack10_driver, kistack10_fls and kistack10_nchain), wired by the top cell kistack10_pulser. VHV10 is held at three times VDD3 and VHV at twice it, because the gate of each stack device rests on a rail one VDD3 from its neighbour. Its rows are simulated with VHV10 and VHV exactly three and two times VDD3, so neither may exceed that. It is simulated from its schematics with estimated wire loads. With the drawn driver and FLS10 it is slower than these schematic figures, and its rise time misses the stretch row's 15 ns at ss_hot.
 
 .. list-table::
    :header-rows: 1

@@ -252,6 +252,11 @@ The drawn and extracted 6.6 V pulser, its model and its datasheet were reviewed 
      - minor
      - The parked bench prints every rail's current, and the datasheet gives them for both pulsers.
      - Parked bench, every corner and at 125 C.
+   * - D11
+     - The datasheet omitted power-down, fast power-up, VHV above twice VDD3, the crossed stress miss and the drawn 10 V pulser's slower rise.
+     - minor
+     - Stated where a reader looks; the miss is pending.
+     - Reading the datasheet.
 
 Review of the 10 V schematic
 ----------------------------
