@@ -115,7 +115,7 @@ Operating conditions
 
 VHV must track VDD3 at twice its value, because the stacks share the rails between their devices through VDD3. VHV must not exceed twice VDD3. The rows are simulated with VHV exactly twice VDD3, and a higher VHV puts more than 3.6 V on the stack devices at the fast corners. The trigger swings between VSS and VDDL. Only the trigger width, rate, edges and load above have been simulated, so other pulse widths, rates and loads are not covered by the figures below.
 
-Every row is judged at the five corners below. The specification's ranges also allow crossings of these, and at slow devices with the high rails and -40 C the FLS's last buffer NMOS reaches 3.602 V, over the 3.6 V limit (`Crossed corners <crossed_corners.rst>`_, ``make crossed``). The slow corners take the low rails and the fast corners the high rails, and the resistors and MIM capacitors follow the process (wcs or bcs).
+Every row is judged at the five corners below. The specification's ranges also allow crossings of these, and at slow devices with the high rails and -40 C the FLS's last buffer NMOS reaches 3.602 V on the extracted driver and FLS, over the 3.6 V limit (`Crossed corners <crossed_corners.rst>`_, ``make crossed``). The slow corners take the low rails and the fast corners the high rails, and the resistors and MIM capacitors follow the process (wcs or bcs).
 
 .. list-table::
    :header-rows: 1
